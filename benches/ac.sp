@@ -1,0 +1,30 @@
+* GUMTIA transimpedance, bandwidth and peaking
+* ==============================================================================
+* ac.sp  Transimpedance response of the whole receiver
+* ==============================================================================
+.include ../cells/gumtia.sp
+
+* ------------------------------------------------------------------------------
+* Receiver and photodiode
+* ------------------------------------------------------------------------------
+vdd     vdd   0     {vdd}
+xdut    inp inn outp outn vdd 0                                    gumtia
+* Complementary photocurrent, one ampere into inp and out of inn
+iphoto  inn   inp   dc 0 ac 1
+cpdp    inp   0     0.3p
+cpdn    inn   0     0.3p
+cloadp  outp  0     100f
+cloadn  outn  0     100f
+
+.control
+ac dec 40 100k 10g
+let zt_db = db(v(outp) - v(outn))
+meas ac zt_1meg_dbohm find zt_db at=1meg
+meas ac zt_max_dbohm max zt_db from=1meg to=10g
+let corner_db = zt_1meg_dbohm - 3
+meas ac bw_hz when zt_db=corner_db fall=last
+let bw_mhz = bw_hz / 1e6
+let peaking_db = zt_max_dbohm - zt_1meg_dbohm
+print bw_mhz peaking_db
+.endc
+.end

@@ -1,0 +1,47 @@
+* GUMTIA recovery from a forced collapsed state
+* ==============================================================================
+* collapse.sp  Release from o1 low, o2 high and the inputs high
+* ==============================================================================
+.include ../cells/gumtia.sp
+
+* ------------------------------------------------------------------------------
+* Receiver held in the dead state, then released
+* ------------------------------------------------------------------------------
+vdd     vdd   0     {vdd}
+xdut    inp inn outp outn vdd 0                                    gumtia
+cpdp    inp   0     0.3p
+cpdn    inn   0     0.3p
+cloadp  outp  0     100f
+cloadn  outn  0     100f
+* 0.35 mA out of each o1 node and 0.3 mA into each input until 5 us, released in 10 ns
+ipullp  xdut.xopen.o1p 0 dc 0 pwl(0 0 1u 0.35m 5u 0.35m 5.01u 0)
+ipulln  xdut.xopen.o1n 0 dc 0 pwl(0 0 1u 0.35m 5u 0.35m 5.01u 0)
+ipushp  0     inp   dc 0 pwl(0 0 1u 0.3m 5u 0.3m 5.01u 0)
+ipushn  0     inn   dc 0 pwl(0 0 1u 0.3m 5u 0.3m 5.01u 0)
+
+.control
+op
+let started_ma = -i(vdd) * 1e3
+let supply = v(vdd)
+tran 10n 35u
+meas tran o1_held_v find v(xdut.xopen.o1p) at=4.9u
+meas tran o2_held_v find v(xdut.o2p) at=4.9u
+meas tran in_held_v find v(inp) at=4.9u
+let isup = -i(vdd) * 1e3
+let in_ok = (v(inp) ge 0.30) * (v(inp) le op1.supply - 0.95) * (v(inn) ge 0.30) * (v(inn) le op1.supply - 0.95)
+let o1_ok = (v(xdut.xopen.o1p) ge op1.supply - 0.60) * (v(xdut.xopen.o1p) le op1.supply - 0.30)
+let o1_ok = o1_ok * (v(xdut.xopen.o1n) ge op1.supply - 0.60) * (v(xdut.xopen.o1n) le op1.supply - 0.30)
+let o2_ok = (v(xdut.o2p) ge op1.supply - 0.70) * (v(xdut.o2p) le op1.supply - 0.15)
+let o2_ok = o2_ok * (v(xdut.o2n) ge op1.supply - 0.70) * (v(xdut.o2n) le op1.supply - 0.15)
+let i_ok = abs(isup - op1.started_ma) le 0.02 * op1.started_ma
+let ok = in_ok * o1_ok * o2_ok * i_ok
+let last = length(ok) - 1
+if ok[last] < 0.5
+  echo "collapse: current or levels outside their windows at the end, no figure"
+  quit
+end
+let settled_s = vecmax(time * (1 - ok))
+let recover_us = (settled_s - 5.01u) / 1e-6
+print recover_us
+.endc
+.end

@@ -1,0 +1,59 @@
+* GUMTIA start-up from a 0 V supply ramp
+* ==============================================================================
+* startup.sp  Settling of current and levels after a supply ramp
+* ==============================================================================
+.include ../cells/gumtia.sp
+.param ramp = 1u
+
+* ------------------------------------------------------------------------------
+* Receiver on a ramped supply
+* ------------------------------------------------------------------------------
+* The operating point takes the DC value, the transient the ramp from 0 V
+vdd     vdd   0     dc {vdd} pwl(0 0 {ramp} {vdd})
+xdut    inp inn outp outn vdd 0                                    gumtia
+cpdp    inp   0     0.3p
+cpdn    inn   0     0.3p
+cloadp  outp  0     100f
+cloadn  outn  0     100f
+* Carries the ramp time into the control section
+vramp   ramp_s 0    dc {ramp}
+rramp   ramp_s 0    1meg
+
+.control
+* Started operating point
+op
+let started_ma = -i(vdd) * 1e3
+let supply = v(vdd)
+let ramp_time = v(ramp_s)
+print started_ma
+* The started point must be the working one, not a zero-current state
+if started_ma < 1.5
+  echo "startup: started operating point below 1.5 mA, no figure"
+  quit
+end
+
+* Ramp
+let stop = ramp_time + 30u
+tran 10n $&stop
+let isup = -i(vdd) * 1e3
+let in_ok = (v(inp) ge 0.30) * (v(inp) le op1.supply - 0.95) * (v(inn) ge 0.30) * (v(inn) le op1.supply - 0.95)
+let o1_ok = (v(xdut.xopen.o1p) ge op1.supply - 0.60) * (v(xdut.xopen.o1p) le op1.supply - 0.30)
+let o1_ok = o1_ok * (v(xdut.xopen.o1n) ge op1.supply - 0.60) * (v(xdut.xopen.o1n) le op1.supply - 0.30)
+let o2_ok = (v(xdut.o2p) ge op1.supply - 0.70) * (v(xdut.o2p) le op1.supply - 0.15)
+let o2_ok = o2_ok * (v(xdut.o2n) ge op1.supply - 0.70) * (v(xdut.o2n) le op1.supply - 0.15)
+let i_ok = abs(isup - op1.started_ma) le 0.02 * op1.started_ma
+let ok = in_ok * o1_ok * o2_ok * i_ok
+let last = length(ok) - 1
+if ok[last] < 0.5
+  echo "startup: current or levels outside their windows at the end, no figure"
+  quit
+end
+* Time is monotonic, so the largest time of a failing point is the last one
+let settled_s = vecmax(time * (1 - ok))
+let settle_us = (settled_s - op1.ramp_time) / 1e-6
+if settle_us < 0
+  let settle_us = 0
+end
+print settle_us
+.endc
+.end

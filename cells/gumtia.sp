@@ -1,0 +1,34 @@
+* ==============================================================================
+* gumtia.sp  GUMTIA receiver top level
+* ==============================================================================
+.include gumtia_bias.sp
+.include gumtia_stage1.sp
+.include gumtia_ftd.sp
+.include gumtia_fbbuf.sp
+.include gumtia_fbnet.sp
+.include gumtia_outbuf.sp
+.include gumtia_integ.sp
+.include gumtia_alcgm.sp
+.include gumtia_wires.sp
+
+.subckt gumtia inp inn outp outn vdd vss
+xopen   inp inn outp outn vdd vss o2p o2n o2p o2n vint vint        gumtia_open
+.ends gumtia
+
+* ------------------------------------------------------------------------------
+* Receiver with its loop break points
+* ------------------------------------------------------------------------------
+* The main loop opens between the fT doubler and the feedback followers, the
+* ALC loop between the integrator and the transconductor. gumtia joins both.
+.subckt gumtia_open inp inn outp outn vdd vss o2p o2n o2p_fb o2n_fb vint vint_alc
+xbias   vdd vss vbp vbn vbc vcm1 vicm vref                         gumtia_bias
+xstage1 vdd vss inp inn o1p o1n o1cm vbp vbn vbc vcm1              gumtia_stage1
+xftd    vdd vss o1p o1n o1cm o2p o2n fbcm vicm                     gumtia_ftd
+xfbbuf  vdd vss o2p_fb o2n_fb fbp fbn fbcm vbn                     gumtia_fbbuf
+xfbnet  inp inn fbp fbn vss                                        gumtia_fbnet
+xoutbuf vdd vss o2p o2n outp outn vbn                              gumtia_outbuf
+xinteg  vdd vss outp outn vint vref vbn vbp                        gumtia_integ
+xalcgm  vdd vss vint_alc vref inp inn vbp vbn                      gumtia_alcgm
+xwires  vss inp inn o1p o1n o1cm o2p o2n fbp fbn fbcm outp outn vint
++       vbp vbn vbc vcm1 vicm vref                                 gumtia_wires
+.ends gumtia_open

@@ -1,0 +1,44 @@
+* ==============================================================================
+* gumtia_ftd.sp  fT-doubler second stage with input common-mode loop
+* ==============================================================================
+.subckt gumtia_ftd vdd vss o1p o1n o1cm o2p o2n fbcm vicm
+xcore   vdd vss o1p o1n o1cm o2p o2n vtail                      gumtia_ftd_core
+xicm    vdd vss fbcm vicm vtail                                 gumtia_ftd_icm
+.ends gumtia_ftd
+
+.subckt gumtia_ftd_core vdd vss o1p o1n o1cm o2p o2n vtail
+
+* ------------------------------------------------------------------------------
+* fT doubler
+* ------------------------------------------------------------------------------
+* Each signal gate faces a reference gate at o1cm, so o1 sees Cgs/2 of one device
+* lvt for headroom under o1 at 1.62 V, 155 uA each at gm/ID 12
+xm1     o2p   o1n   srca  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm2     o2n   o1cm  srca  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm3     o2p   o1cm  srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm4     o2n   o1p   srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+* Neutralising devices, gate to the opposite drain, half width with both ends tied
+xn1     o2n   o1n   o2n   vss  sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn4     o2p   o1p   o2p   vss  sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.31 mA each at gm/ID 8
+xta     srca  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
+xtb     srcb  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 1.1 kohm, R2 C_o2 under 30 ps
+xrla    vdd   o2p   vss   sky130_fd_pr__res_high_po w=2 l=5.3
+xrlb    vdd   o2n   vss   sky130_fd_pr__res_high_po w=2 l=5.3
+.ends gumtia_ftd_core
+
+* ------------------------------------------------------------------------------
+* Input common-mode amplifier
+* ------------------------------------------------------------------------------
+.subckt gumtia_ftd_icm vdd vss fbcm vicm vtail
+* The tail resistor sees the vicm margin, so its current tracks the bias
+xrt     vdd   etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
+* Same density as the input pair and the vicm replica
+xea     ela   fbcm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xeb     vtail vicm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
+xla     ela   ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlb     vtail ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Dominant pole of the loop
+xcc     vtail vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends gumtia_ftd_icm

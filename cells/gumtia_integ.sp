@@ -1,0 +1,45 @@
+* ==============================================================================
+* gumtia_integ.sp  Differential integrator of the ambient-light loop
+* ==============================================================================
+.subckt gumtia_integ vdd vss outp outn vint vref vbn vbp
+xsidep  outp     sump     vref     vss      gumtia_integ_side
+xsiden  outn     sumn     vint     vss      gumtia_integ_side
+xamp    vdd      vss      sump     sumn     vint     vbn      vbp      gumtia_integ_amp
+.ends gumtia_integ
+
+* ------------------------------------------------------------------------------
+* Resistor and capacitor of one side
+* ------------------------------------------------------------------------------
+* 500 kohm and 4.2 pF, RC = 2.1 us. Both sinks act on the differential output,
+* so the loop gain is 2 Zt Gm / (s R C), crossing over near 35 kHz.
+.subckt gumtia_integ_side input summing plate vss
+xr      input    summing  vss      sky130_fd_pr__res_high_po w=0.35 l=500
+xc      summing  plate             sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+.ends gumtia_integ_side
+
+* ------------------------------------------------------------------------------
+* Miller two-stage amplifier
+* ------------------------------------------------------------------------------
+* vbn is not used. The port keeps the cell on the common bias bus.
+.subckt gumtia_integ_amp vdd vss inp inn out vbn vbp
+
+* Input pair
+* 2 units, 20 uA
+xtail   tail     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8 w=4     l=0.5   nf=2   ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 86 um2 each, 3.3 mV offset at 3 sigma. L=0.18 doubles the first-stage
+* gain over L=0.15 and still leaves the tail 0.25 V at ss_cold with 0.55 V in.
+xpa     first    inp      tail     tail     sky130_fd_pr__pfet_01v8 w=480   l=0.18  nf=24  ad=69.6 as=75.4 pd=487 ps=527.5
+xpb     mirror   inn      tail     tail     sky130_fd_pr__pfet_01v8 w=480   l=0.18  nf=24  ad=69.6 as=75.4 pd=487 ps=527.5
+xna     first    mirror   vss      vss      sky130_fd_pr__nfet_01v8 w=16    l=4     nf=2   ad=2.32 as=4.64 pd=16.58 ps=33.16
+xnb     mirror   mirror   vss      vss      sky130_fd_pr__nfet_01v8 w=16    l=4     nf=2   ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Output stage
+* Mirror density, 4 units, 40 uA
+xcs     out      first    vss      vss      sky130_fd_pr__nfet_01v8 w=64    l=4     nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
+xload   out      vbp      vdd      vdd      sky130_fd_pr__pfet_01v8 w=8     l=0.5   nf=4   ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Compensation
+* 3.3 kohm and 2.4 pF
+xrz     first    zero     vss      sky130_fd_pr__res_high_po w=1 l=9
+xcc     zero     out               sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+.ends gumtia_integ_amp
