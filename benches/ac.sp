@@ -24,7 +24,9 @@ meas ac zt_max_dbohm max zt_db from=1meg to=10g
 let corner_db = zt_1meg_dbohm - 3
 meas ac bw_hz when zt_db=corner_db fall=last
 let bw_mhz = bw_hz / 1e6
-let peaking_db = zt_max_dbohm - zt_1meg_dbohm
+* The maximum includes the 1 MHz point, so only rounding can make this negative
+let rise_db = zt_max_dbohm - zt_1meg_dbohm
+let peaking_db = (rise_db + abs(rise_db)) / 2
 print bw_mhz peaking_db
 .endc
 .end

@@ -69,24 +69,25 @@ xchainsink2   vref         vbn     vss          vss  sky130_fd_pr__nfet_01v8    
 * ------------------------------------------------------------------------------
 * Bypass capacitors
 * ------------------------------------------------------------------------------
-* All three levels hang from vdd, so each is bypassed to vdd. Supply ripple then
-* moves vcm1, vicm and vref together and gives the ambient-light loop no
-* difference to act on. The 30 um plate is the largest MIM unit.
-* 1.8 pF each, vcm1 and vicm drive gates only
+* vcm1 and vicm hang from vdd and drive gates only, so they are bypassed to vdd
+* and follow supply ripple as the loads and the input pair do.
 xccommon      vcm1         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 xcinput       vicm         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-* 21.6 pF with 24 kohm puts the vref noise pole near 310 kHz
-xcreference1  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference2  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference3  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference4  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference5  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference6  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference7  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference8  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference9  vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference10 vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference11 vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference12 vref         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+* Bypass vref to vss. At power-up the replica then charges it through the
+* chain, where a cap to vdd would start it at vdd and leave the 20 uA chain
+* sink to slew it down, which doubles its settling time.
+* 21.6 pF with the 24 kohm chain puts the vref noise pole near 310 kHz
+xcreference1  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference2  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference3  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference4  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference5  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference6  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference7  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference8  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference9  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference10 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference11 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference12 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 .ends gumtia_bias

@@ -12,14 +12,14 @@ xicm    vdd vss fbcm vicm vtail                                 gumtia_ftd_icm
 * fT doubler
 * ------------------------------------------------------------------------------
 * Each signal gate faces a reference gate at o1cm, so o1 sees Cgs/2 of one device
-* lvt for headroom under o1 at 1.62 V, 155 uA each at gm/ID 12
-xm1     o2p   o1n   srca  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
-xm2     o2n   o1cm  srca  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
-xm3     o2p   o1cm  srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
-xm4     o2n   o1p   srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+* lvt for headroom under o1 at 1.62 V, 145 uA each at gm/ID 15 for low noise
+xm1     o2p   o1n   srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm2     o2n   o1cm  srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm3     o2p   o1cm  srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm4     o2n   o1p   srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
 * Neutralising devices, gate to the opposite drain, half width with both ends tied
-xn1     o2n   o1n   o2n   vss  sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn4     o2p   o1p   o2p   vss  sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn1     o2n   o1n   o2n   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
+xn4     o2p   o1p   o2p   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
 * 0.31 mA each at gm/ID 8
 xta     srca  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
 xtb     srcb  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74

@@ -29,9 +29,9 @@ xcb     o1p   vbc   foldb vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2 
 * 5 kohm, 0.45 V drop at 90 uA, A1 = gm1 R1 about 19 with the averager
 xra     vdd   o1n   vss   sky130_fd_pr__res_high_po w=1 l=14
 xrb     vdd   o1p   vss   sky130_fd_pr__res_high_po w=1 l=14
-* 1.08 pF across o1 sets the dominant pole, split in two for balance
-xco1    o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-xco2    o1n   o1p   sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+* 0.75 pF across o1 sets the dominant pole, split in two for balance
+xco1    o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xco2    o1n   o1p   sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * ------------------------------------------------------------------------------
 * o1 averager
@@ -47,9 +47,9 @@ xccm    vdd   o1cm  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * o1 common-mode amplifier
 * ------------------------------------------------------------------------------
 .subckt gumtia_stage1_cmfb vdd vss o1cm vcm1 vbn vsink
-* lvt pair for headroom at 1.62 V, 20 uA each
-xea     cmfa  o1cm  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.5          ad=0.87 as=0.87 pd=6.58 ps=6.58
-xeb     cmfb  vcm1  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.5          ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt pair for headroom at 1.62 V, 20 uA each near gm/ID 18 for loop gain
+xea     cmfa  o1cm  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.5   nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
+xeb     cmfb  vcm1  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.5   nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
 * 4 units, 40 uA
 xet     cmtail vbn  vss   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Short loads keep Vsg near 0.75 V so the pair drains stay saturated
@@ -57,5 +57,5 @@ xla     cmfa  cmfa  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad
 xlb     cmfb  cmfb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad=4.06 as=4.06 pd=28.58 ps=28.58
 xlc     vsink cmfa  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad=4.06 as=4.06 pd=28.58 ps=28.58
 * 1:24.5 onto each sink, 20 uA
-xnd     vsink vsink vss   vss  sky130_fd_pr__nfet_01v8 w=2.5   l=1            ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnd     vsink vsink vss   vss  sky130_fd_pr__nfet_01v8 w=1.8   l=1            ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends gumtia_stage1_cmfb
