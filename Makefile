@@ -21,7 +21,7 @@ bench:
 # Pole list of the main loop from the loop bench's response
 poles:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) tools/poles.py --order 5 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
+	$(PYTHON) tools/poles.py --order 5 --from-hz 2e6 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
 
 # ------------------------------------------------------------------------------
 # Sizing tables

@@ -12,7 +12,8 @@ xicm    vdd vss fbcm vicm vtail                                 gumtia_ftd_icm
 * fT doubler
 * ------------------------------------------------------------------------------
 * Each signal gate faces a reference gate at o1cm, so o1 sees Cgs/2 of one device
-* lvt for headroom under o1 at 1.62 V, 145 uA each at gm/ID 15 for low noise
+* lvt for headroom under o1 at 1.62 V, 144 uA each at gm/ID 16, gm 2.3 mS.
+* Wide for low noise, since their gate capacitance hides behind the o1 MIM.
 xm1     o2p   o1n   srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm2     o2n   o1cm  srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm3     o2p   o1cm  srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -20,10 +21,10 @@ xm4     o2n   o1p   srcb  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4 
 * Neutralising devices, gate to the opposite drain, half width with both ends tied
 xn1     o2n   o1n   o2n   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
 xn4     o2p   o1p   o2p   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15  nf=2   ad=0.87 as=1.74 pd=6.58 ps=13.16
-* 0.31 mA each at gm/ID 8
+* 0.29 mA each at 12 uA/um, the density of the loop's diode load
 xta     srca  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
 xtb     srcb  vtail vss   vss  sky130_fd_pr__nfet_01v8 w=24    l=0.5   nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
-* 1.1 kohm, R2 C_o2 under 30 ps
+* 1.06 kohm, R2 C_o2 under 30 ps
 xrla    vdd   o2p   vss   sky130_fd_pr__res_high_po w=2 l=5.3
 xrlb    vdd   o2n   vss   sky130_fd_pr__res_high_po w=2 l=5.3
 .ends gumtia_ftd_core
@@ -32,13 +33,13 @@ xrlb    vdd   o2n   vss   sky130_fd_pr__res_high_po w=2 l=5.3
 * Input common-mode amplifier
 * ------------------------------------------------------------------------------
 .subckt gumtia_ftd_icm vdd vss fbcm vicm vtail
-* The tail resistor sees the vicm margin, so its current tracks the bias
+* The tail resistor sees the vicm margin, so its 33 uA tracks the bias
 xrt     vdd   etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
-* Same density as the input pair and the vicm replica
+* Near the density of the input pair and the vicm replica, gm/ID 11
 xea     ela   fbcm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeb     vtail vicm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xla     ela   ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlb     vtail ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Dominant pole of the loop
+* 1 pF, dominant pole of the loop
 xcc     vtail vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends gumtia_ftd_icm

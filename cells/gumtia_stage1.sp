@@ -11,22 +11,23 @@ xcmfb   vdd vss o1cm vcm1 vbn vsink                             gumtia_stage1_cm
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* 80 unit devices, 0.8 mA
+* 100 units, 0.75 mA at tt with only 0.26 V across it
 xtail   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=200   l=0.5   nf=20  ad=29 as=31.9 pd=205.8 ps=226.4
-* 5 uA/um as the vicm replica, gm/ID 10.5, gm 4.2 mS at 0.4 mA
+* 5 uA/um as the vicm replica, 0.37 mA each at gm/ID 10.7, gm 4.0 mS
 xpa     folda inp   tail  vdd  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=8   ad=11.6 as=14.5 pd=82.32 ps=102.9
 xpb     foldb inn   tail  vdd  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=8   ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * ------------------------------------------------------------------------------
 * Fold sinks, cascodes and loads
 * ------------------------------------------------------------------------------
-* 0.45 mA each at gm/ID 6, long for low noise, whole current under CMFB so o1 cannot collapse
+* 0.47 mA each at gm/ID 5.2, long for low noise and flicker. The whole
+* sink current is under CMFB, so o1 cannot collapse when the pair is off.
 xsa     folda vsink vss   vss  sky130_fd_pr__nfet_01v8 w=30    l=1     nf=4   ad=4.35 as=6.525 pd=31.16 ps=46.74
 xsb     foldb vsink vss   vss  sky130_fd_pr__nfet_01v8 w=30    l=1     nf=4   ad=4.35 as=6.525 pd=31.16 ps=46.74
-* 90 uA at gm/ID 16, lvt lifts the fold node to 0.45 V for the long sinks
+* 92 uA at gm/ID 18, lvt lifts the fold node to 0.44 V for the long sinks
 xca     o1n   vbc   folda vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
 xcb     o1p   vbc   foldb vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
-* 5 kohm, 0.45 V drop at 90 uA, A1 = gm1 R1 about 19 with the averager
+* 4.9 kohm, 0.45 V drop at 92 uA, A1 = gm1 R1 about 18 with the averager
 xra     vdd   o1n   vss   sky130_fd_pr__res_high_po w=1 l=14
 xrb     vdd   o1p   vss   sky130_fd_pr__res_high_po w=1 l=14
 * 0.75 pF across o1 sets the dominant pole, split in two for balance
@@ -39,7 +40,7 @@ xco2    o1n   o1p   sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 * 57 kohm averager, 5% of the o1 load
 xma     o1p   o1cm  vss   sky130_fd_pr__res_high_po w=0.5 l=85
 xmb     o1n   o1cm  vss   sky130_fd_pr__res_high_po w=0.5 l=85
-* 4 pF with 29 kohm gives the loop's dominant pole near 1.4 MHz
+* 4 pF with 29 kohm gives the CM loop its dominant pole near 1.4 MHz
 xccm    vdd   o1cm  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends gumtia_stage1_amp
 
@@ -56,6 +57,6 @@ xet     cmtail vbn  vss   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5          ad
 xla     cmfa  cmfa  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad=4.06 as=4.06 pd=28.58 ps=28.58
 xlb     cmfb  cmfb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad=4.06 as=4.06 pd=28.58 ps=28.58
 xlc     vsink cmfa  vdd   vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15         ad=4.06 as=4.06 pd=28.58 ps=28.58
-* 1:24.5 onto each sink, 20 uA
+* 27 uA, 1:17 onto each sink
 xnd     vsink vsink vss   vss  sky130_fd_pr__nfet_01v8 w=1.8   l=1            ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends gumtia_stage1_cmfb

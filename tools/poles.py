@@ -135,9 +135,16 @@ def main(argv=None):
     parser.add_argument("--order", type=int, required=True, help="number of poles")
     parser.add_argument("--zeros", type=int, help="number of zeros (default order - 1)")
     parser.add_argument("--vector", type=int, default=0, help="vector index in the file")
+    parser.add_argument("--from-hz", type=float, default=0.0,
+                        help="fit only from this frequency up, above slower loops")
     args = parser.parse_args(argv)
     try:
         frequency, response = read_response(args.response, args.vector)
+        kept = frequency >= args.from_hz
+        if kept.sum() < 2 * args.order + 2:
+            raise PoleError(f"{args.response}: {kept.sum()} points above {args.from_hz:g} Hz, "
+                            f"too few for {args.order} poles")
+        frequency, response = frequency[kept], response[kept]
         result = fit(frequency, response, args.order, args.zeros)
     except (SpiceOutputError, PoleError) as error:
         print(f"poles: {error}", file=sys.stderr)
