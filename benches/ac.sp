@@ -17,6 +17,8 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
+save outp outn
 ac dec 40 100k 10g
 let zt_db = db(v(outp) - v(outn))
 meas ac zt_1meg_dbohm find zt_db at=1meg

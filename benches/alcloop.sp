@@ -16,6 +16,8 @@ vprobe  vint_alc vint dc 0 ac 0
 iprobe  0     vint_alc dc 0 ac 0
 
 .control
+set num_threads=1
+save vint vint_alc vprobe#branch
 alter vprobe acmag = 1
 ac dec 40 10 1g
 let tv = -v(vint) / v(vint_alc)

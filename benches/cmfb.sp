@@ -39,6 +39,8 @@ vprobe2 vtail vtail_amp dc 0 ac 0
 iprobe2 0     vtail     dc 0 ac 0
 
 .control
+set num_threads=1
+save vsink vsink_amp vtail vtail_amp vprobe1#branch vprobe2#branch
 * ------------------------------------------------------------------------------
 * o1 common-mode loop
 * ------------------------------------------------------------------------------

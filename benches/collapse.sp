@@ -20,6 +20,8 @@ ipushp  0     inp   dc 0 pwl(0 0 1u 0.3m 5u 0.3m 5.01u 0)
 ipushn  0     inn   dc 0 pwl(0 0 1u 0.3m 5u 0.3m 5.01u 0)
 
 .control
+set num_threads=1
+save vdd vdd#branch inp inn xdut.xopen.o1p xdut.xopen.o1n xdut.xopen.o1cm xdut.o2p xdut.o2n
 op
 let started_ma = -i(vdd) * 1e3
 let supply = v(vdd)

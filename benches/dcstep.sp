@@ -14,6 +14,8 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
+save outp outn xdut.vint
 tran 10n 21u
 let vod = v(outp) - v(outn)
 meas tran vod_before find vod at=0.9u

@@ -13,6 +13,8 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
+save outp outn
 tran 5p 660n 0 10p
 let vod = v(outp) - v(outn)
 wrdata eye.txt vod

@@ -49,6 +49,8 @@ ehold   dcfeed   hold     vint     vref     1
 lhold   sumn     dcfeed   1e12
 
 .control
+set num_threads=1
+save vint vref ampout vprobe#branch
 op
 let vint_rest_mv = (v(vint) - v(vref)) * 1e3
 print vint_rest_mv

@@ -22,6 +22,8 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
+save outp outn xdut.vint
 tran 10p 60.66u 0 1u
 let vod = v(outp) - v(outn)
 meas tran vod_settled find vod at=59.9u

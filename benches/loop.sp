@@ -22,6 +22,8 @@ iprobep 0     o2p_fb dc 0 ac 0
 iproben 0     o2n_fb dc 0 ac 0
 
 .control
+set num_threads=1
+save o2p o2n o2p_fb o2n_fb vprobep#branch vproben#branch
 * Voltage injection
 alter vprobep acmag = 0.5
 alter vproben acmag = -0.5

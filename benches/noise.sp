@@ -14,6 +14,7 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
 * The default sparse solver, since KLU breaks .noise
 noise v(outp,outn) iphoto dec 50 1meg 200meg
 setplot noise2

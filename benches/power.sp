@@ -12,6 +12,8 @@ cloadp  outp  0     100f
 cloadn  outn  0     100f
 
 .control
+set num_threads=1
+save vdd vdd#branch inp xdut.xopen.o1p xdut.xopen.o1cm xdut.o2p outp xdut.vint
 tran 10n 10u
 meas tran supply_a avg i(vdd) from=8u to=10u
 meas tran supply_v avg v(vdd) from=8u to=10u

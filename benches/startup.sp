@@ -20,6 +20,8 @@ vramp   ramp_s 0    dc {ramp}
 rramp   ramp_s 0    1meg
 
 .control
+set num_threads=1
+save vdd vdd#branch ramp_s inp inn xdut.xopen.o1p xdut.xopen.o1n xdut.xopen.o1cm xdut.o2p xdut.o2n
 * Started operating point
 op
 let started_ma = -i(vdd) * 1e3
