@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCH   ?= ac
 PYTHON  ?= python3
 
-.PHONY: all bench poles tables test signoff clean
+.PHONY: all bench poles plots tables test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -22,6 +22,12 @@ bench:
 poles:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/poles.py --order 5 --from-hz 2e6 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
+
+# Datasheet curves, written to doc/ from fresh runs
+plots:
+	signoff sim $(CONFIG) ac
+	signoff sim $(CONFIG) eye --corner tt
+	$(PYTHON) tools/plots.py --ac build/signoff/gumtia.sim.ac/spec/ac --eye build/signoff/gumtia.sim.eye/spec/eye/tt/eye.txt
 
 # ------------------------------------------------------------------------------
 # Sizing tables

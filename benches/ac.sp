@@ -30,5 +30,7 @@ let bw_mhz = bw_hz / 1e6
 let rise_db = zt_max_dbohm - zt_1meg_dbohm
 let peaking_db = (rise_db + abs(rise_db)) / 2
 print bw_mhz peaking_db
+let zt = v(outp) - v(outn)
+wrdata zt.txt zt
 .endc
 .end

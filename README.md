@@ -55,6 +55,10 @@ an extracted layout yet, because neither exists.
 | recovery from a forced dead state | at most 10 us (own row) | 0.43 us | ss_cold | 0.29 us |
 | link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 |
 
+The transimpedance at the five corners and the eye at tt are drawn in
+`doc/zt_response.png` and `doc/eye_tt.png`, made by `make plots` from the
+schematic through `signoff sim`.
+
 The model rows (model bandwidth and its agreement with the transistors) are
 not measured, because the Verilog-A model is not built. They stand in
 `signoff/pending` with every other part not built yet, and the verdict is
@@ -82,11 +86,14 @@ The Makefile runs parts of it while designing.
 | `make bench BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` |
 | `make poles CORNER=tt` | the loop bench and the pole list of the main loop |
 | `make tables CORNER=tt` | the gm/ID and delay tables under `build/tables/` |
+| `make plots` | the ac and eye benches and the two PNG curves in `doc/` |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` takes about 2 minutes of wall time on 8 cores: the tests take about
-40 s and the sign-off run about 90 s, of which the link bench's 60 us
-power-up transient and the ten mismatch samples of the step bench are most.
+`.ci/run` took 121 s of wall time on 8 cores in a clean clone with an empty
+HOME: the tests about 40 s and the sign-off run about 80 s, most of it the
+link bench's 60 us power-up transient and the ten mismatch samples of the step
+bench at each corner. `make plots` needs matplotlib
+(`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
 
