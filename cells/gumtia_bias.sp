@@ -6,88 +6,109 @@
 * ------------------------------------------------------------------------------
 * Beta multiplier
 * ------------------------------------------------------------------------------
-* unit PMOS reference, 10 uA
-xpdiode       vbp          vbp     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-* unit PMOS, 1:1 copy into the NMOS reference
-xpmirror      vbn          vbp     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
-* unit NMOS reference, 10 uA
-xndiode       vbn          vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-* four units make K = 4, so gm(xndiode) = 1/R in square law
-xnwide1       vbp          vbn     degeneration vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnwide2       vbp          vbn     degeneration vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnwide3       vbp          vbn     degeneration vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnwide4       vbp          vbn     degeneration vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-* 9.2 kohm, length sets 10 uA in a unit NMOS at Vds = 0.9 V, typical corner
-xrcore        degeneration vss     vss               sky130_fd_pr__res_high_po   w=1.41 l=38.66
+* The core devices keep the unit W/L at eight times the unit width and length.
+* The loop roughly doubles their offsets in the bias current, and at this size
+* their share of its mismatch sigma is about 2 %.
+* core PMOS pair, W/L of the PMOS unit
+xcorep1       pmos_gate    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
+xcorep2       nmos_gate    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
+* core NMOS diode, W/L of the NMOS unit
+xcoren        nmos_gate    nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8    l=4          ad=2.32   as=2.32   pd=16.58 ps=16.58
+* four diodes wide, K = 4, so gm of the diode is 1/R in square law
+xcorewide1    pmos_gate    nmos_gate degeneration vss sky130_fd_pr__nfet_01v8     w=8    l=4          ad=2.32   as=2.32   pd=16.58 ps=16.58
+xcorewide2    pmos_gate    nmos_gate degeneration vss sky130_fd_pr__nfet_01v8     w=8    l=4          ad=2.32   as=2.32   pd=16.58 ps=16.58
+xcorewide3    pmos_gate    nmos_gate degeneration vss sky130_fd_pr__nfet_01v8     w=8    l=4          ad=2.32   as=2.32   pd=16.58 ps=16.58
+xcorewide4    pmos_gate    nmos_gate degeneration vss sky130_fd_pr__nfet_01v8     w=8    l=4          ad=2.32   as=2.32   pd=16.58 ps=16.58
+* 8.6 kohm, length sets 10 uA in a unit NMOS at Vds = 0.9 V, typical corner
+xrcore        degeneration vss       vss              sky130_fd_pr__res_high_po   w=1.41 l=36
+
+* ------------------------------------------------------------------------------
+* Mirror references
+* ------------------------------------------------------------------------------
+* core PMOS copies, 10 uA each
+xnfeed1       vbn          pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
+xnfeed2       vbn          pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
+* two NMOS units, doubled area for a 1.4 times smaller inherited offset
+xndiode1      vbn          vbn       vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
+xndiode2      vbn          vbn       vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
+* core NMOS copies, 8.3 um sets 10 uA in a unit PMOS at Vsd = 0.9 V
+xpfeed1       vbp          nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
+xpfeed2       vbp          nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
+* two PMOS units, as for vbn
+xpdiode1      vbp          vbp       vdd          vdd sky130_fd_pr__pfet_01v8     w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58
+xpdiode2      vbp          vbp       vdd          vdd sky130_fd_pr__pfet_01v8     w=2    l=0.5        ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* Two minimum-width 20 um pull-ups in series hold the idle current of the
-* start-up at 0.15 to 0.5 uA while still lifting start from 1.1 V of supply.
-xpull1        stack        vss     vdd          vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20          ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xpull2        start        vss     stack        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20          ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* unit NMOS, outpulls the pull-ups once a unit current flows
-xdetect       start        vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-* injectors, tens of uA while start is high, off with start at vss
-xinjectn      vdd          start   vbn          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xinjectp      vbp          start   vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Two pull-ups of the narrowest and longest binned size in series keep the
+* start-up at 0.15 to 0.5 uA once the core runs.
+xpull1        stack        vss       vdd          vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpull2        start        vss       stack        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* NMOS unit, outpulls the pull-ups above a few percent of the core current
+xdetect       start        nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
+* NMOS units, peaks of 8 to 77 uA into the core while start is high
+xinjectn      vdd          start     nmos_gate    vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
+xinjectp      pmos_gate    start     vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Cascode gate
 * ------------------------------------------------------------------------------
-* The fold replica sits at vbn minus the Vgs of a low-threshold follower. Both
-* are gate-source drops at the bias current, so the 0.27 V difference holds
-* within 60 mV over corners where a resistor drop would double.
-* unit PMOS, 10 uA into the cascode replica
-xcascodefeed  vbc          vbp     vdd          vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5         ad=0.58   as=0.58   pd=4.58   ps=4.58
+* The fold replica sits a low-threshold Vgs below vbn. Both drops carry the bias
+* current, so the fold level moves 45 mV over the corners where a 0.27 V
+* resistor drop carrying that current would move 190 mV.
+* core PMOS copies, 20 uA into the replica
+xcascodefeed1 vbc          pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
+xcascodefeed2 vbc          pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=16   l=4          ad=4.64   as=4.64   pd=32.58 ps=32.58
 * 9 uA/um, the density of the W=10 cascode at 90 uA
-xcascode      vbc          vbc     fold         vss  sky130_fd_pr__nfet_01v8     w=1.11 l=0.5         ad=0.3219 as=0.3219 pd=2.8    ps=2.8
-* width sets the fold level, 0.27 V typical, long channel flattens it
-xfollower     vdd          vbn     fold         vss  sky130_fd_pr__nfet_01v8_lvt w=17   l=4     nf=4  ad=2.465  as=3.6975 pd=18.16  ps=27.24
-* two units, the follower takes the 10 uA beyond the replica current
-xfoldsink1    fold         vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xfoldsink2    fold         vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcascode      vbc          vbc       fold         vss sky130_fd_pr__nfet_01v8     w=2.22 l=0.5        ad=0.6438 as=0.6438 pd=5.02  ps=5.02
+* width sets the fold level to 0.27 V, the 4 um length flattens it over corners
+xfollower     vdd          vbn       fold         vss sky130_fd_pr__nfet_01v8_lvt w=21.5 l=4     nf=4 ad=3.118  as=4.676  pd=22.66 ps=33.99
+* core NMOS copies, 30 uA, the follower takes the 10 uA the replica leaves
+xfoldsink1    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
+xfoldsink2    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
+xfoldsink3    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
 
 * ------------------------------------------------------------------------------
 * Common-mode references
 * ------------------------------------------------------------------------------
-* 43 kohm, 0.45 V at one unit current
-xrcommon      vdd          vcm1    vss               sky130_fd_pr__res_high_po   w=1.41 l=186.2
-* unit NMOS
-xcommonsink   vcm1         vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 42.8 kohm, 0.45 V at the 10.5 uA of its copy
+xrcommon      vdd          vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=184.5
+* core NMOS copy, 10.5 uA at the high drain voltage of vcm1
+xcommonsink   vcm1         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
 * input-pair replica, one finger at 20 uA
-xreplica      replica      replica vdd          vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58
-* 12.9 kohm, 0.25 V margin at 20 uA
-xrinput       replica      vicm    vss               sky130_fd_pr__res_high_po   w=1.41 l=55.2
-* 7.7 kohm, 0.15 V below vicm at 20 uA
-xrreference   vicm         vref    vss               sky130_fd_pr__res_high_po   w=1.41 l=32.7
-* two units, 20 uA through the chain
-xchainsink1   vref         vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
-xchainsink2   vref         vbn     vss          vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5         ad=0.29   as=0.29   pd=2.58   ps=2.58
+xreplica      replica      replica   vdd          vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15       ad=1.16   as=1.16   pd=8.58  ps=8.58
+* 12.5 kohm, 0.25 V margin at 20 uA
+xrinput       replica      vicm      vss              sky130_fd_pr__res_high_po   w=1.41 l=53
+* 7.5 kohm, 0.15 V below vicm at 20 uA
+xrreference   vicm         vref      vss              sky130_fd_pr__res_high_po   w=1.41 l=31.33
+* core NMOS copies, 8.1 um sets 20 uA through the chain
+xchainsink1   vref         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
+xchainsink2   vref         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
 
 * ------------------------------------------------------------------------------
 * Bypass capacitors
 * ------------------------------------------------------------------------------
 * vcm1 and vicm hang from vdd and drive gates only, so they are bypassed to vdd
 * and follow supply ripple as the loads and the input pair do.
-xccommon      vcm1         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcinput       vicm         vdd                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+* 1.8 pF each, 30 um is the largest plate the kit generator draws
+xccommon      vcm1         vdd                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcinput       vicm         vdd                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 * Bypass vref to vss. At power-up the replica then charges it through the
-* chain, where a cap to vdd would start it at vdd and leave the 20 uA chain
-* sink to slew it down, which doubles its settling time.
-* 21.6 pF with the 24 kohm chain puts the vref noise pole near 310 kHz
-xcreference1  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference2  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference3  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference4  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference5  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference6  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference7  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference8  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference9  vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference10 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference11 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference12 vref         vss                       sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+* chain. A cap to vdd would start it at vdd and leave the 20 uA chain sink to
+* slew it down, which stretches its settling at ss_cold from 3.3 to 5.7 us.
+* 21.6 pF on the 24 kohm chain puts the vref noise pole near 300 kHz
+xcreference1  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference2  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference3  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference4  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference5  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference6  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference7  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference8  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference9  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference10 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference11 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xcreference12 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 .ends gumtia_bias

@@ -14,27 +14,27 @@ the schematic. Results at the other corners are in the README and in
 ===  =========  ===============================  ===============================  ==============================  ==========================
 ID   Severity   Failing case                     Fix                              Covered by                      Result at tt
 ===  =========  ===============================  ===============================  ==============================  ==========================
-DR1  serious    three non-dominant poles at      C_T counted with C_F, poles      ``loop.pm_deg``,                PM 57.3 deg, peaking
-                3 times crossover left 17 to     above crossover held to          ``ac.peaking_db``,              0.56 dB, higher poles at
+DR1  serious    three non-dominant poles at      C_T counted with C_F, poles      ``loop.pm_deg``,                PM 57.1 deg, peaking
+                3 times crossover left 17 to     above crossover held to          ``ac.peaking_db``,              0.57 dB, higher poles at
                 42 deg of margin                 about 10 deg                     ``make poles``                  4.0 GHz (Q 0.61) and
                                                                                                                   7.0 GHz for 11 deg
-DR2  serious    fT doubler off, inputs high,     o1 and input common-mode         ``startup.settle_us`` at both   0.44 us (1 us ramp),
+DR2  serious    fT doubler off, inputs high,     o1 and input common-mode         ``startup.settle_us`` at both   1.08 us (1 us ramp),
                 pair starved, o1 low: a dead     loops; start-up row checks       ramps, ``link.bit_errors``      0 us (100 us ramp),
                 state that holds itself          levels, not only current         from 0 V, ``cmfb``              0 bit errors, CM loops
-                                                                                                                  82.8 and 88.5 deg
-DR3  serious    o1 level as a small difference   o1 common-mode loop on the       ``cmfb.o1_pm_deg``, o1 level    82.8 deg, o1 drop
-                of large currents drove o1       fold sinks                       of ``power`` at tt and of a     0.454 V against vcm1
+                                                                                                                  83.0 and 88.6 deg
+DR3  serious    o1 level as a small difference   o1 common-mode loop on the       ``cmfb.o1_pm_deg``, o1 level    83.0 deg, o1 drop
+                of large currents drove o1       fold sinks                       of ``power`` at tt and of a     0.452 V against vcm1
                 above VDD                                                         corner operating-point run      0.450 V
-DR4  serious    input level 0.07 to 0.33 V       input common-mode loop against   start-up windows at every       vi 0.692 V, vicm
-                under the ALC floor at the       vicm, a replica of the input     corner, ``power`` level print,  0.715 V; crossings not
+DR4  serious    input level 0.07 to 0.33 V       input common-mode loop against   start-up windows at every       vi 0.688 V, vicm
+                under the ALC floor at the       vicm, a replica of the input     corner, ``power`` level print,  0.712 V; crossings not
                 crossings                        device                           ``make crossings``              run (pending)
-DR5  minor      T0 of 10 to 15 did not follow    T0 about 30, o1 MIM from         loop gain printed by ``loop``   T0 27.4 dB (23); 23.9 to
-                from the DC plan                 GBW = T0 pA                                                      28.8 dB over corners
-DR6  minor      fT doubler credited with a       its real role stated, both       ``loop.pm_deg`` at every        55.8 deg worst (ss_cold)
+DR5  minor      T0 of 10 to 15 did not follow    T0 about 30, o1 MIM from         loop gain printed by ``loop``   T0 27.5 dB (24); 24.2 to
+                from the DC plan                 GBW = T0 pA                                                      29.2 dB over corners
+DR6  minor      fT doubler credited with a       its real role stated, both       ``loop.pm_deg`` at every        55.4 deg worst (ss_cold)
                 faster non-dominant pole         drains counted at o2             corner
-DR7  minor      vint needed 0.5 V and the ALC    Gm >= 83 uA/V per side, sinks    ``dcstep.offset_mv``, 10        2.5 mV worst of 10; 7.8 mV
+DR7  minor      vint needed 0.5 V and the ALC    Gm >= 83 uA/V per side, sinks    ``dcstep.offset_mv``, 10        2.4 mV worst of 10; 6.6 mV
                 budget could not sink 50 uA      at 35 uA, vint within 0.3 V      samples a corner, vint print    at ss_cold
-DR8  minor      Zt centre and noise shares       Zt centred at 64.05 dBohm,       ``ac.zt_1meg_dbohm``,           64.13 dBohm, 90.1 nA
+DR8  minor      Zt centre and noise shares       Zt centred at 64.05 dBohm,       ``ac.zt_1meg_dbohm``,           64.13 dBohm, 89.9 nA
                 left too little room             noise re-split                   ``noise.in_rms_na``
 DR9  minor      CI time of four configurations   faults aimed at short benches    wall time of ``.ci/run`` in     about 2 minutes
                 with faults at 21 to 30 min                                       the README
@@ -52,11 +52,11 @@ No.  Case                                    Status in the design               
 1    Second stable state with the pair and   Already handled in the circuit, since   ``collapse`` bench at every corner, its own row
      the fT doubler off: fixed fold sinks    the whole fold-sink current is under    ``startup_collapsed`` (at most 10 us). Held in
      larger than the pair current pull o1    the o1 CMFB and falls with o1. Added    the dead state (o1 0.23 V, o2 and the inputs
-     down and keep the doubler off           to the benches: a forced dead state     high at tt), it recovers in 0.29 us at tt and
-                                             and level windows at both ramps         0.43 us at worst (ss_cold)
-2    Constant-gm bias moves I R with         Already handled: the input loop holds   Start-up windows at every corner. vi is 0.45 V
-     temperature, so a fixed R2 I2 makes     vi at vicm, and R2 I2 takes up the      at ss_cold and 0.56 V at ss_hot, above the
-     the input level clash at ss_cold and    drift (0.23 to 0.36 V over corners).    0.30 V floor, with 0.16 V across the PMOS
+     down and keep the doubler off           to the benches: a forced dead state     high at tt), it recovers in 0.15 us at tt and
+                                             and level windows at both ramps         0.27 us at worst (ss_cold)
+2    Constant-gm bias moves I R with         Already handled: the input loop holds   Start-up windows at every corner. vi is 0.44 V
+     temperature, so a fixed R2 I2 makes     vi at vicm, and R2 I2 takes up the      at ss_cold and 0.54 V at ss_hot, above the
+     the input level clash at ss_cold and    drift (0.25 to 0.35 V over corners).    0.30 V floor, with 0.17 V across the PMOS
      ss_hot                                  Every level is bounded at ss_hot too    tail at ss_cold
 3    The start-up row passes a bias that     Fixed in the bench: settling is         A scratch copy with the start-up injectors
      never starts, since the final current   measured against the operating point    removed printed no figure at tt and ss_cold at

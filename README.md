@@ -39,21 +39,24 @@ an extracted layout yet, because neither exists.
 
 | row | limit | worst | at | tt |
 |---|---|---|---|---|
-| transimpedance at 1 MHz | 62 to 66 dBohm | 62.51 / 65.44 dBohm | ff_cold / ss_hot | 64.13 dBohm |
-| -3 dB bandwidth | at least 200 MHz (stretch 300) | 328 MHz | ss_hot | 496 MHz |
-| peaking | at most 3 dB | 0.60 dB | ff_cold | 0.56 dB |
-| main loop phase margin | at least 50 deg | 55.8 deg | ss_cold | 57.3 deg |
-| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 111.0 nA | ff_hot | 90.1 nA |
-| eye opening, 400 Mb/s PRBS7 | at least 60 % | 92.2 % | ss_hot | 99.4 % |
-| offset 20 us after a 50 uA step, 10 mismatch samples | at most 15 mV | 7.8 mV | ss_cold | 2.5 mV |
-| ALC loop phase margin | at least 50 deg | 74.5 deg | tt | 74.5 deg |
-| o1 common-mode loop phase margin | at least 50 deg | 79.5 deg | ff_cold | 82.8 deg |
-| input common-mode loop phase margin | at least 50 deg | 86.5 deg | ss_cold | 88.5 deg |
-| integrator phase margin | at least 50 deg | 76.2 deg | ff_hot | 79.9 deg |
-| power at typical | at most 7 mW | | | 6.36 mW |
-| start-up settling, 1 us and 100 us ramps | at most 10 us | 1.14 us | ss_hot, 1 us | 0.44 us |
-| recovery from a forced dead state | at most 10 us (own row) | 0.43 us | ss_cold | 0.29 us |
+| transimpedance at 1 MHz | 62 to 66 dBohm | 62.52 / 65.46 dBohm | ff_cold / ss_hot | 64.13 dBohm |
+| -3 dB bandwidth | at least 200 MHz (stretch 300) | 343 MHz | ss_hot | 500 MHz |
+| peaking | at most 3 dB | 0.60 dB | ss_cold | 0.57 dB |
+| main loop phase margin | at least 50 deg | 55.4 deg | ss_cold | 57.1 deg |
+| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 110.5 nA | ff_hot | 89.9 nA |
+| eye opening, 400 Mb/s PRBS7 | at least 60 % | 92.8 % | ss_hot | 99.5 % |
+| offset 20 us after a 50 uA step, 10 mismatch samples | at most 15 mV | 6.6 mV | ss_cold | 2.4 mV |
+| ALC loop phase margin | at least 50 deg | 74.0 deg | ff_hot | 74.4 deg |
+| o1 common-mode loop phase margin | at least 50 deg | 79.5 deg | ff_cold | 83.0 deg |
+| input common-mode loop phase margin | at least 50 deg | 86.4 deg | ss_cold | 88.6 deg |
+| integrator phase margin | at least 50 deg | 76.6 deg | ff_hot | 79.9 deg |
+| power at typical | at most 7 mW | | | 6.49 mW |
+| start-up settling, 1 us and 100 us ramps | at most 10 us | 1.08 us | tt, 1 us | 1.08 us |
+| recovery from a forced dead state | at most 10 us (own row) | 0.27 us | ss_cold | 0.15 us |
 | link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 |
+
+The stretch noise row (90 nA) is missed at ss_hot and ff_hot. It gates
+nothing, and its attempts are recorded in `doc/design_notes.rst`.
 
 The transimpedance at the five corners and the eye at tt are drawn in
 `doc/zt_response.png` and `doc/eye_tt.png`, made by `make plots` from the
