@@ -12,7 +12,7 @@ xicm    vdd vss fbcm vicm vtail                                 gumtia_ftd_icm
 * fT doubler
 * ------------------------------------------------------------------------------
 * Each signal gate faces a reference gate at o1cm, so o1 sees Cgs/2 of one device
-* lvt for headroom under o1 at 1.62 V, 144 uA each at gm/ID 16, gm 2.3 mS.
+* lvt for headroom under o1 at 1.62 V, 146 uA each at gm/ID 16, gm 2.3 mS.
 * Wide for low noise, since their gate capacitance hides behind the o1 MIM.
 xm1     o2p   o1n   srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm2     o2n   o1cm  srca  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=4   ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -38,6 +38,7 @@ xrt     vdd   etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
 * Near the density of the input pair and the vicm replica, gm/ID 11
 xea     ela   fbcm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeb     vtail vicm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mirror load at the 12 uA/um of the tails it sets, 17 uA each
 xla     ela   ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlb     vtail ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 1 pF, dominant pole of the loop

@@ -11,9 +11,9 @@ xcmfb   vdd vss o1cm vcm1 vbn vsink                             gumtia_stage1_cm
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* 100 units, 0.75 mA at tt with only 0.26 V across it
+* 100 units, 0.76 mA at tt with only 0.26 V across it
 xtail   tail  vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 w=200   l=0.5   nf=20  ad=29 as=31.9 pd=205.8 ps=226.4
-* 5 uA/um as the vicm replica, 0.37 mA each at gm/ID 10.7, gm 4.0 mS
+* 5 uA/um as the vicm replica, 0.38 mA each at gm/ID 10.7, gm 4.1 mS
 xpa     folda inp   tail  vdd  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=8   ad=11.6 as=14.5 pd=82.32 ps=102.9
 xpb     foldb inn   tail  vdd  sky130_fd_pr__pfet_01v8 w=80    l=0.15  nf=8   ad=11.6 as=14.5 pd=82.32 ps=102.9
 
@@ -37,7 +37,7 @@ xco2    o1n   o1p   sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 * ------------------------------------------------------------------------------
 * o1 averager
 * ------------------------------------------------------------------------------
-* 57 kohm averager, 5% of the o1 load
+* 57 kohm, 8 % of the o1 load
 xma     o1p   o1cm  vss   sky130_fd_pr__res_high_po w=0.5 l=85
 xmb     o1n   o1cm  vss   sky130_fd_pr__res_high_po w=0.5 l=85
 * 4 pF with 29 kohm gives the CM loop its dominant pole near 1.4 MHz
@@ -48,7 +48,7 @@ xccm    vdd   o1cm  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * o1 common-mode amplifier
 * ------------------------------------------------------------------------------
 .subckt gumtia_stage1_cmfb vdd vss o1cm vcm1 vbn vsink
-* lvt pair for headroom at 1.62 V, 20 uA each near gm/ID 18 for loop gain
+* lvt pair for headroom at 1.62 V, 23 uA each near gm/ID 18 for loop gain
 xea     cmfa  o1cm  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.5   nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
 xeb     cmfb  vcm1  cmtail vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.5   nf=2   ad=1.74 as=3.48 pd=12.58 ps=25.16
 * 4 units, 40 uA
