@@ -36,7 +36,7 @@ DR7  minor      vint needed 0.5 V and the ALC    Gm >= 83 uA/V per side, sinks  
                 budget could not sink 50 uA      at 35 uA, vint within 0.3 V      samples a corner, vint print    at ss_cold
 DR8  minor      Zt centre and noise shares       Zt centred at 64.05 dBohm,       ``ac.zt_1meg_dbohm``,           64.13 dBohm, 89.9 nA
                 left too little room             noise re-split                   ``noise.in_rms_na``
-DR9  minor      CI time of four configurations   faults aimed at short benches    wall time of ``.ci/run`` in     about 2 minutes
+DR9  minor      CI time of four configurations   faults aimed at short benches    wall time of ``.ci/run`` in     132 s
                 with faults at 21 to 30 min                                       the README
 ===  =========  ===============================  ===============================  ==============================  ==========================
 

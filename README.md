@@ -92,8 +92,8 @@ The Makefile runs parts of it while designing.
 | `make plots` | the ac and eye benches and the two PNG curves in `doc/` |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` took 121 s of wall time on 8 cores in a clean clone with an empty
-HOME: the tests about 40 s and the sign-off run about 80 s, most of it the
+`.ci/run` took 132 s of wall time on 8 cores in a clean clone with an empty
+HOME: the tests about 44 s and the sign-off run about 85 s, most of it the
 link bench's 60 us power-up transient and the ten mismatch samples of the step
 bench at each corner. `make plots` needs matplotlib
 (`python3 -m pip install matplotlib`), which CI does not use.
