@@ -230,7 +230,7 @@ def summary(tables, command):
         ["Supply VDD",          f"{conditions['vdd_v']:.2f} V"],
         ["Temperature",         f"{conditions['temp_c']:g} C"],
         ["Width W",             f"{conditions['w_um']:g} um"],
-        ["Drain voltage |Vds|", f"{conditions['vds_v']:.2f} V"],
+        ["Drain voltage magnitude", f"{conditions['vds_v']:.2f} V"],
         ["Source and bulk",     "at the rail"],
     ]
     rows = []
@@ -249,7 +249,7 @@ def summary(tables, command):
                              f"{point['gm_gds']:.3g}",
                              f"{point['ft_ghz']:.3g}",
                              f"{point['cgg_w_ff_per_um']:.3g}"])
-    header = ["Device", "L (um)", "gm/ID (1/V)", "|Vgs| (V)", "ID/W (uA/um)",
+    header = ["Device", "L (um)", "gm/ID (1/V)", "Vgs magnitude (V)", "ID/W (uA/um)",
               "gm/gds", "fT (GHz)", "Cgg/W (fF/um)"]
     text = [
         "=" * len(title), title, "=" * len(title), "",
