@@ -30,12 +30,14 @@ xtail   tail     vbp      vdd      vdd      sky130_fd_pr__pfet_01v8 w=4     l=0.
 * gain over L=0.15 and still leaves the tail 0.25 V at ss_cold with 0.55 V in.
 xpa     first    inp      tail     tail     sky130_fd_pr__pfet_01v8 w=480   l=0.18  nf=24  ad=69.6 as=75.4 pd=487 ps=527.5
 xpb     mirror   inn      tail     tail     sky130_fd_pr__pfet_01v8 w=480   l=0.18  nf=24  ad=69.6 as=75.4 pd=487 ps=527.5
+* Long mirror load for first-stage gain and a small share of the offset
 xna     first    mirror   vss      vss      sky130_fd_pr__nfet_01v8 w=16    l=4     nf=2   ad=2.32 as=4.64 pd=16.58 ps=33.16
 xnb     mirror   mirror   vss      vss      sky130_fd_pr__nfet_01v8 w=16    l=4     nf=2   ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Output stage
-* Mirror density, 4 units, 40 uA
+* Mirror density at 40 uA, so the first stage rests balanced
 xcs     out      first    vss      vss      sky130_fd_pr__nfet_01v8 w=64    l=4     nf=8   ad=9.28 as=11.6 pd=66.32 ps=82.9
+* 4 units, 40 uA
 xload   out      vbp      vdd      vdd      sky130_fd_pr__pfet_01v8 w=8     l=0.5   nf=4   ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Compensation

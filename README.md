@@ -37,23 +37,23 @@ specification (tt 1.80 V 27 C; ss 1.62 V -40 C and 105 C with high passives;
 ff 1.98 V -40 C and 105 C with low passives). No figure comes from a model or
 an extracted layout yet, because neither exists.
 
-| row | limit | worst | at | tt |
-|---|---|---|---|---|
-| transimpedance at 1 MHz | 62 to 66 dBohm | 62.52 / 65.46 dBohm | ff_cold / ss_hot | 64.13 dBohm |
-| -3 dB bandwidth | at least 200 MHz (stretch 300) | 343 MHz | ss_hot | 500 MHz |
-| peaking | at most 3 dB | 0.60 dB | ss_cold | 0.57 dB |
-| main loop phase margin | at least 50 deg | 55.4 deg | ss_cold | 57.1 deg |
-| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 110.5 nA | ff_hot | 89.9 nA |
-| eye opening, 400 Mb/s PRBS7 | at least 60 % | 92.8 % | ss_hot | 99.5 % |
-| offset 20 us after a 50 uA step, 10 mismatch samples | at most 15 mV | 6.6 mV | ss_cold | 2.4 mV |
-| ALC loop phase margin | at least 50 deg | 74.0 deg | ff_hot | 74.4 deg |
-| o1 common-mode loop phase margin | at least 50 deg | 79.5 deg | ff_cold | 83.0 deg |
-| input common-mode loop phase margin | at least 50 deg | 86.4 deg | ss_cold | 88.6 deg |
-| integrator phase margin | at least 50 deg | 76.6 deg | ff_hot | 79.9 deg |
-| power at typical | at most 7 mW | | | 6.49 mW |
-| start-up settling, 1 us and 100 us ramps | at most 10 us | 1.08 us | tt, 1 us | 1.08 us |
-| recovery from a forced dead state | at most 10 us (own row) | 0.27 us | ss_cold | 0.15 us |
-| link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 |
+| row | limit | worst | at | tt | source |
+|---|---|---|---|---|---|
+| transimpedance at 1 MHz | 62 to 66 dBohm | 62.52 / 65.46 dBohm | ff_cold / ss_hot | 64.13 dBohm | schematic, `signoff run` |
+| -3 dB bandwidth | at least 200 MHz (stretch 300) | 343 MHz | ss_hot | 500 MHz | schematic, `signoff run` |
+| peaking | at most 3 dB | 0.60 dB | ss_cold | 0.57 dB | schematic, `signoff run` |
+| main loop phase margin | at least 50 deg | 55.4 deg | ss_cold | 57.1 deg | schematic, `signoff run` |
+| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 110.5 nA | ff_hot | 89.9 nA | schematic, `signoff run` |
+| eye opening, 400 Mb/s PRBS7 | at least 60 % | 92.8 % | ss_hot | 99.5 % | schematic, `signoff run` |
+| offset 20 us after a 50 uA step, 10 mismatch samples | at most 15 mV | 6.6 mV | ss_cold | 2.4 mV | schematic, `signoff run` |
+| ALC loop phase margin | at least 50 deg | 74.0 deg | ff_hot | 74.4 deg | schematic, `signoff run` |
+| o1 common-mode loop phase margin | at least 50 deg | 79.5 deg | ff_cold | 83.0 deg | schematic, `signoff run` |
+| input common-mode loop phase margin | at least 50 deg | 86.4 deg | ss_cold | 88.6 deg | schematic, `signoff run` |
+| integrator phase margin | at least 50 deg | 76.6 deg | ff_hot | 79.9 deg | schematic, `signoff run` |
+| power at typical | at most 7 mW | | | 6.49 mW | schematic, `signoff run` |
+| start-up settling, 1 us and 100 us ramps | at most 10 us | 1.08 us | tt, 1 us | 1.08 us | schematic, `signoff run` |
+| recovery from a forced dead state | at most 10 us (own row) | 0.27 us | ss_cold | 0.15 us | schematic, `signoff run` |
+| link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 | schematic, `signoff run` |
 
 The stretch noise row (90 nA) is missed at ss_hot and ff_hot. It gates
 nothing, and its attempts are recorded in `doc/design_notes.rst`.
