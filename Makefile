@@ -8,7 +8,9 @@ PYTHON  ?= python3
 JOBS    ?= 4
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all bench poles plots tables layout picture crossings margins mismatch wiresweep test signoff clean
+OPENVAF ?= openvaf
+
+.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -16,6 +18,13 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 all:
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) link --corner tt
+
+# Behavioural model, compiled for ngspice
+model: build/gumtia.osdi
+
+build/gumtia.osdi: model/gumtia.va
+	mkdir -p build
+	$(OPENVAF) model/gumtia.va -o $@
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,46 +1,46 @@
 * GUMTIA feedback network, phantom zero
 * ==============================================================================
-* fbnet.sp  Phantom zero of R_F parallel C_F between its followers and inputs
+* fbnet.sp  R_F, C_F and the phantom zero of each side of the network
 * ==============================================================================
 .include ../cells/gumtia_fbnet.sp
 
 * ------------------------------------------------------------------------------
-* Network, followers and inputs
+* Network with every terminal held
 * ------------------------------------------------------------------------------
-xdut    pinp  pinn  fbp   fbn   0                                  gumtia_fbnet
-* Zero-volt sources measure the current that leaves each input terminal
-vsensep pinp  inp   0
-vsensen pinn  inn   0
-* Feedback followers in antiphase, 200 ohm output resistance each
-vfbp    srcp  0     dc 0 ac 1
-vfbn    srcn  0     dc 0 ac 1 180
-rfbp    srcp  fbp   200
-rfbn    srcn  fbn   200
-* Photodiode and first-stage input on each side
-cpdp    inp   0     0.3p
-cpdn    inn   0     0.3p
-cinp    inp   0     0.1p
-cinn    inn   0     0.1p
+* Each side is read as a transfer admittance, from one driven terminal to the
+* current into its held partner. Capacitance from the network to the other
+* side's nets then goes to held nodes and stays out of the figure, which a
+* drive through the followers with floating inputs would fold into R_F.
+xdut    inp   inn   fbp   fbn   0                                  gumtia_fbnet
+.param level = 0.6
+vinp    inp   0     dc {level} ac 1
+vinn    inn   0     dc {level} ac 0
+vfbp    fbp   0     dc {level}
+vfbn    fbn   0     dc {level}
 
 .control
 set num_threads=1
-save inp inn fbp fbn vsensep#branch vsensen#branch
+save vfbp#branch vfbn#branch
 ac dec 20 10k 1g
-* Shunt capacitance at an input scales both parts of this admittance alike,
-* so their ratio, the zero, is that of the network alone.
-let yp = vsensep#branch / (v(fbn) - v(inp))
-let yn = vsensen#branch / (v(fbp) - v(inn))
+* The drive of inp reaches fbn through the P side
+let yp = vfbn#branch
 let gp = real(yp)
-let gn = real(yn)
 let cp = imag(yp) / (2 * pi * frequency)
-let cn = imag(yn) / (2 * pi * frequency)
 meas ac gp_dc find gp at=10k
-meas ac gn_dc find gn at=10k
 meas ac cp_hf find cp at=100meg
+alter vinp acmag = 0
+alter vinn acmag = 1
+ac dec 20 10k 1g
+let yn = vfbp#branch
+let gn = real(yn)
+let cn = imag(yn) / (2 * pi * frequency)
+meas ac gn_dc find gn at=10k
 meas ac cn_hf find cn at=100meg
-let zero_mhz = gp_dc / (2 * pi * cp_hf) / 1e6
+let zero_mhz = ac1.gp_dc / (2 * pi * ac1.cp_hf) / 1e6
 let zero_inn_mhz = gn_dc / (2 * pi * cn_hf) / 1e6
 let zero_mismatch_pct = 200 * abs(zero_mhz - zero_inn_mhz) / (zero_mhz + zero_inn_mhz)
-print zero_mhz zero_inn_mhz zero_mismatch_pct
+let rf_ohm = 1 / ac1.gp_dc
+let cf_ff = ac1.cp_hf * 1e15
+print zero_mhz zero_inn_mhz zero_mismatch_pct rf_ohm cf_ff
 .endc
 .end

@@ -17,6 +17,8 @@ cloadn  outn  0     100f
 set num_threads=1
 * The default sparse solver, since KLU breaks .noise
 noise v(outp,outn) iphoto dec 50 1meg 200meg
+setplot noise1
+wrdata inoise.txt inoise_spectrum
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 let out_rms_uv = onoise_total * 1e6

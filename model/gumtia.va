@@ -1,0 +1,105 @@
+// ==============================================================================
+// gumtia.va  Behavioural model of the GUMTIA receiver
+// ==============================================================================
+`include "constants.vams"
+`include "disciplines.vams"
+
+// The loop is that of the small-signal plan. From the input difference to the
+// feedback followers' outputs
+//
+//     A(s) = T0 / ((1 + s/pA) (1 + s/ph))
+//
+// and R_F parallel C_F returns them to the inputs, whose capacitance with the
+// photodiode's and C_F makes C_T. The feedback factor is then
+// (1 + s/z) / (1 + s/p_in), z = 1/(2 pi R_F C_F), p_in = 1/(2 pi R_F C_T),
+// and the outputs carry the follower ratio A_out/A_fb of the feedback swing:
+//
+//     Zt = 2 R_F (A_out/A_fb) T0 / (1 + T0)  at mid band.
+//
+// ph stands for o2, the followers and the fold nodes together. The photodiode
+// capacitance stays outside the model, as in the benches.
+
+module gumtia_model(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical amplifier, higher, fbp, fbn, rise_noise, integrator, gate;
+
+    // -------------------------------------------------------------------------
+    // Parameters
+    // -------------------------------------------------------------------------
+    // Main loop
+    parameter real loop_gain        = 22       from (0:inf);  // T0 = A1 A2 A_fb, fb unloaded
+    parameter real pole_amplifier   = 17.7e6   from (0:inf);  // pA, Hz
+    parameter real pole_higher      = 1.4e9    from (0:inf);  // ph, Hz
+    parameter real follower_ratio   = 1.3      from (0:inf);  // A_out / A_fb, fb loaded by R_F
+    parameter real r_feedback       = 650      from (0:inf);  // R_F, ohm
+    parameter real c_feedback       = 0.4e-12  from [0:inf);  // C_F, F
+    parameter real c_input          = 0.35e-12 from [0:inf);  // per input, C_F and photodiode excluded
+    parameter real level_input      = 0.6;                    // input common mode, V
+    parameter real level_output     = 0.8;                    // output common mode, V
+
+    // Ambient-light loop
+    parameter real integrator_unity = 160e3    from (0:inf);  // Hz
+    parameter real integrator_gain  = 1e4      from (0:inf);  // DC
+    parameter real alc_gm           = 200e-6   from [0:inf);  // difference current per volt, S
+    parameter real alc_range        = 100e-6   from (0:inf);  // largest difference current, A
+    parameter real alc_pole         = 190e3    from (0:inf);  // gate filter, Hz
+
+    // Input noise as the photocurrent's,
+    // i_n^2 = noise_flat + noise_rise f^2 + noise_flicker / f
+    parameter real noise_flat       = 0        from [0:inf);  // A^2/Hz
+    parameter real noise_rise       = 0        from [0:inf);  // A^2/Hz^3
+    parameter real noise_flicker    = 0        from [0:inf);  // A^2
+
+    // The f^2 part is a white voltage through a 1 pF plate
+    localparam real plate = 1e-12;
+
+    real current;
+
+    analog begin
+        // ---------------------------------------------------------------------
+        // Amplifier, pA then ph
+        // ---------------------------------------------------------------------
+        I(amplifier) <+ V(amplifier) + loop_gain * V(inp, inn)
+                        + ddt(V(amplifier)) / (`M_TWO_PI * pole_amplifier);
+        I(higher)    <+ V(higher) - V(amplifier)
+                        + ddt(V(higher)) / (`M_TWO_PI * pole_higher);
+
+        // ---------------------------------------------------------------------
+        // Feedback followers and R_F parallel C_F
+        // ---------------------------------------------------------------------
+        V(fbp) <+ level_input + V(higher) / 2;
+        V(fbn) <+ level_input - V(higher) / 2;
+        I(fbp, inp) <+ V(fbp, inp) / r_feedback + c_feedback * ddt(V(fbp, inp));
+        I(fbn, inn) <+ V(fbn, inn) / r_feedback + c_feedback * ddt(V(fbn, inn));
+
+        // ---------------------------------------------------------------------
+        // Inputs
+        // ---------------------------------------------------------------------
+        I(inp) <+ c_input * ddt(V(inp));
+        I(inn) <+ c_input * ddt(V(inn));
+        I(inn, inp) <+ white_noise(noise_flat, "input_flat");
+        I(inn, inp) <+ flicker_noise(noise_flicker, 1, "input_flicker");
+        V(rise_noise) <+ white_noise(noise_rise / (`M_TWO_PI * plate) ** 2, "input_rise");
+        I(inn, inp) <+ ddt(plate * V(rise_noise));
+
+        // ---------------------------------------------------------------------
+        // Output followers
+        // ---------------------------------------------------------------------
+        V(outp) <+ level_output + follower_ratio * V(higher) / 2;
+        V(outn) <+ level_output - follower_ratio * V(higher) / 2;
+
+        // ---------------------------------------------------------------------
+        // Ambient-light loop
+        // ---------------------------------------------------------------------
+        // Integrator of the output difference, then the gate filter
+        I(integrator) <+ V(integrator) / integrator_gain + V(outp, outn)
+                         + ddt(V(integrator)) / (`M_TWO_PI * integrator_unity);
+        I(gate)       <+ V(gate) - V(integrator)
+                         + ddt(V(gate)) / (`M_TWO_PI * alc_pole);
+        // Degenerated pair, linear near balance and limited by its tail
+        current = alc_range * tanh(alc_gm * V(gate) / alc_range);
+        I(inp) <+  current / 2;
+        I(inn) <+ -current / 2;
+    end
+endmodule

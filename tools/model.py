@@ -1,0 +1,266 @@
+# ==============================================================================
+# model.py  Model parameters from block benches, model against transistors
+# ==============================================================================
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tools.modelfit import ModelFitError, derive, fit_noise, higher_pole  # noqa: E402
+from tools.spice_output import SpiceOutputError, read_figures, read_response  # noqa: E402
+from tools.spice_output import read_waveform  # noqa: E402
+
+CELLS   = ROOT / "cells"
+MINUTES = 10
+CARD    = "model.params"
+
+# Block benches, the figures that the fit takes from each, and their files
+BLOCKS = {
+    "stage1":     ("benches/stage1.sp",     ["a1_db", "pole_mhz"]),
+    "ftd":        ("benches/ftd.sp",        ["a2_db"]),
+    "followers":  ("benches/followers.sp",  ["afb", "afb_open", "follower_ratio"]),
+    "fbnet":      ("benches/fbnet.sp",      ["rf_ohm", "cf_ff"]),
+    "input":      ("benches/input.sp",      ["cin_ff"]),
+    "alcgm":      ("benches/alcgm.sp",      ["gm_us", "pole_khz", "high_ua"]),
+    "integrator": ("benches/integrator.sp", ["unity_khz", "gain_1hz_db"]),
+    "loop":       ("benches/loop.sp",       ["t0_db", "pm_deg"]),
+    "noise":      ("benches/noise.sp",      ["in_rms_na"]),
+    "ac":         ("benches/ac.sp",         ["bw_mhz", "zt_1meg_dbohm"]),
+}
+
+MODEL_DECK = """\
+* GUMTIA model, transimpedance and noise at {corner}
+.include "{header}"
+.include "{card}"
+nmodel  inp   inn   outp  outn  gumtia_fit
+iphoto  inn   inp   dc 0 ac 1
+cpdp    inp   0     0.3p
+cpdn    inn   0     0.3p
+cloadp  outp  0     100f
+cloadn  outn  0     100f
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+ac dec 40 100k 10g
+let zt_db = db(v(outp) - v(outn))
+meas ac zt_1meg_dbohm find zt_db at=1meg
+let corner_db = zt_1meg_dbohm - 3
+meas ac bw_hz when zt_db=corner_db fall=1
+let bw_mhz = bw_hz / 1e6
+print bw_mhz zt_1meg_dbohm
+let zt = v(outp) - v(outn)
+wrdata zt.txt zt
+noise v(outp,outn) iphoto dec 50 1meg 200meg
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+print in_rms_na
+.endc
+.end
+"""
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)""", re.IGNORECASE)
+SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS    = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+
+
+def defined(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such netlist")
+    return {match.group(1).lower() for line in path.read_text().splitlines()
+            if (match := SUBCKT.match(line))}
+
+
+def cell_lines(path, known, seen=()):
+    """A cell file inlined, less the subcircuits that the netlist brings."""
+    path = path.resolve()
+    if path in seen:
+        return []
+    lines, skipping = [], False
+    for line in path.read_text().splitlines():
+        if skipping:
+            skipping = not ENDS.match(line)
+            continue
+        if (match := SUBCKT.match(line)) and match.group(1).lower() in known:
+            skipping = True
+            continue
+        if match := INCLUDE.match(line):
+            lines += cell_lines(path.parent / match.group(1), known, (*seen, path))
+            continue
+        lines.append(line)
+    if skipping:
+        raise ModelError(f"{path}: a subcircuit has no .ends")
+    return lines
+
+
+def expand(deck, header, netlist):
+    """A bench deck on the sign-off header and netlist.
+
+    Cell files are inlined without the subcircuits that the netlist defines,
+    so that drawn cells come from their extraction; other includes are made
+    absolute.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise ModelError(f"{deck}: no such bench")
+    known = defined(netlist)
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f'.include "{Path(header).resolve()}"',
+             f'.include "{Path(netlist).resolve()}"']
+    for line in body:
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (deck.parent / match.group(1)).resolve()
+        if not target.is_file():
+            raise ModelError(f"{deck}: included {target} is missing")
+        if target.parent == CELLS:
+            lines += cell_lines(target, known)
+        else:
+            lines.append(f'.include "{target}"')
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck):
+    """Runs DECK in FOLDER and returns its log's path.
+
+    ngspice -b exits 0 after a failed let, print or meas, so the log is
+    searched for errors as well.
+    """
+    log = folder / "run.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=MINUTES * 60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ModelError(f"{folder.name}: ngspice did not run: {error}") from error
+    log.write_text(done.stdout)
+    trouble = [line.strip() for line in done.stdout.splitlines()
+               if re.search(r"(?i)^\s*error\b|\berror:|is not available|"
+                            r"no such vector|singular matrix|failed|"
+                            r"timestep too small|could not find", line)]
+    if done.returncode or trouble:
+        detail = trouble[0] if trouble else f"exit {done.returncode}"
+        raise ModelError(f"{folder.name}: ngspice failed: {detail} (see {log})")
+    return log
+
+
+def block_figures(log, names):
+    try:
+        figures = read_figures(log)
+    except SpiceOutputError as error:
+        raise ModelError(str(error)) from error
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ModelError(f"{log}: no figure {missing[0]}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+def run_blocks(folder, header, netlist):
+    figures = {}
+    for name, (deck, names) in BLOCKS.items():
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(expand(ROOT / deck, header, netlist))
+        figures[name] = block_figures(simulate(place, "run.sp"), names)
+    return figures
+
+
+def fit_blocks(folder, figures):
+    try:
+        frequency, loop = read_response(folder / "loop" / "loop.txt")
+        poles = higher_pole(frequency, loop)
+        frequency, density = read_waveform(folder / "noise" / "inoise.txt")
+        noise = fit_noise(frequency, density)
+        return derive(figures, poles, noise), poles
+    except (SpiceOutputError, ModelFitError) as error:
+        raise ModelError(str(error)) from error
+
+
+def run_model(folder, parameters, header, osdi, corner):
+    place = folder / "model"
+    place.mkdir(parents=True, exist_ok=True)
+    card = place / CARD
+    card.write_text(parameters.card())
+    (place / "run.sp").write_text(MODEL_DECK.format(
+        corner=corner, header=Path(header).resolve(), card=card.resolve(),
+        osdi=Path(osdi).resolve()))
+    return block_figures(simulate(place, "run.sp"), ["bw_mhz", "zt_1meg_dbohm",
+                                                     "in_rms_na"])
+
+
+def report(parameters, poles, figures, model):
+    transistor = figures["ac"]["bw_mhz"]
+    error = 100 * abs(model["bw_mhz"] - transistor) / transistor
+    lines = [
+        ("loop_gain_db",          20 * np.log10(parameters.loop_gain)),
+        ("loop_bench_t0_db",      figures["loop"]["t0_db"]),
+        ("pole_amplifier_mhz",    parameters.pole_amplifier / 1e6),
+        ("loop_fit_pa_mhz",       poles["pole_amplifier_hz"] / 1e6),
+        ("pole_input_mhz",        parameters.pole_input / 1e6),
+        ("loop_fit_pin_mhz",      poles["pole_input_hz"] / 1e6),
+        ("zero_mhz",              parameters.zero / 1e6),
+        ("pole_higher_mhz",       parameters.pole_higher / 1e6),
+        ("follower_ratio",        parameters.follower_ratio),
+        ("c_total_ff",            parameters.c_total * 1e15),
+        ("zt_dbohm",              model["zt_1meg_dbohm"]),
+        ("transistor_zt_dbohm",   figures["ac"]["zt_1meg_dbohm"]),
+        ("noise_na",              model["in_rms_na"]),
+        ("transistor_noise_na",   figures["noise"]["in_rms_na"]),
+        ("transistor_bw_mhz",     transistor),
+        ("bw_mhz",                model["bw_mhz"]),
+        ("bw_error_pct",          error),
+    ]
+    return "\n".join(f"{name} = {value:.5g}" for name, value in lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model parameters from block "
+                                     "benches, and the model's bandwidth against "
+                                     "the transistors'.")
+    parser.add_argument("--osdi", type=Path, default=ROOT / "build" / "gumtia.osdi")
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    args = parser.parse_args(argv)
+    try:
+        missing = [name for name in ("header", "netlist", "dir")
+                   if getattr(args, name) is None]
+        if missing:
+            raise ModelError(f"no {', '.join(missing)}: give --{missing[0]} or "
+                             f"run under signoff")
+        if not args.osdi.is_file():
+            raise ModelError(f"{args.osdi}: no compiled model, run make model")
+        figures = run_blocks(args.dir, args.header, args.netlist)
+        parameters, poles = fit_blocks(args.dir, figures)
+        model = run_model(args.dir, parameters, args.header, args.osdi, args.corner)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(report(parameters, poles, figures, model))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

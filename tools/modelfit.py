@@ -1,0 +1,223 @@
+# ==============================================================================
+# modelfit.py  Model parameters from block-bench figures
+# ==============================================================================
+import math
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.poles import PoleError, describe, fit  # noqa: E402
+
+PHOTODIODE  = 0.3e-12
+LOOP_ORDER  = 5
+LOOP_FROM   = 2e6
+LOOP_TO     = 20e9
+LOOP_ERROR  = 0.15
+ALC_SWING   = 0.5
+
+
+class ModelFitError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Responses
+# ------------------------------------------------------------------------------
+def fit_poles(frequency, response, order, zeros=None):
+    """Poles and zeros of a response, lowest first, all in the left half-plane.
+
+    Returns (poles, zeros, error): poles as describe() entries, zeros as
+    complex roots in rad/s.
+    """
+    try:
+        result = fit(frequency, response, order, zeros)
+    except PoleError as error:
+        raise ModelFitError(f"fit: {error}") from error
+    entries = describe(result.poles)
+    unstable = [entry for entry in entries if not entry["stable"]]
+    if unstable:
+        raise ModelFitError(
+            f"fit: a pole at {unstable[0]['hz'] / 1e6:.4g} MHz comes out "
+            f"negative, in the right half-plane")
+    return entries, result.zeros, result.error
+
+
+def time_constant(entries):
+    """First-order time constant of poles: 1/w for a real one, 1/(Q w) for a pair."""
+    total = 0.0
+    for entry in entries:
+        omega = 2 * math.pi * entry["hz"]
+        total += 1 / omega if entry["kind"] == "real" else 1 / (entry["q"] * omega)
+    return total
+
+
+def higher_pole(frequency, loop, order=LOOP_ORDER, start=LOOP_FROM, stop=LOOP_TO,
+                limit=LOOP_ERROR):
+    """One effective pole for all poles of the main loop above its two low ones.
+
+    The two lowest poles must be real (pA and p_in). The others, pairs and
+    real poles alike, are lumped by their first-order time constants, which
+    keeps the phase that they add near the crossover.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    kept = (frequency >= start) & (frequency <= stop)
+    entries, _, error = fit_poles(frequency[kept], loop[kept], order)
+    if error > limit:
+        raise ModelFitError(f"loop fit: error {100 * error:.3g} % over "
+                            f"{100 * limit:.3g} %")
+    low, high = entries[:2], entries[2:]
+    if any(entry["kind"] != "real" for entry in low):
+        raise ModelFitError("loop fit: the two lowest poles are not both real")
+    if not high:
+        raise ModelFitError("loop fit: no pole above the two low ones")
+    return {"pole_amplifier_hz": low[0]["hz"], "pole_input_hz": low[1]["hz"],
+            "pole_higher_hz": 1 / (2 * math.pi * time_constant(high)),
+            "error": error}
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def fit_noise(frequency, density):
+    """Parts of an input noise density, S(f) = flat + rise f^2 + flicker / f.
+
+    DENSITY is in A/sqrt(Hz). Returns (flat, rise, flicker) in A^2/Hz,
+    A^2/Hz^3 and A^2, fitted for relative error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise ModelFitError("noise fit: frequencies and densities differ in shape")
+    if len(frequency) < 4:
+        raise ModelFitError(f"noise fit: {len(frequency)} points for 3 parts")
+    if np.any(frequency <= 0) or not np.all(np.isfinite(frequency)):
+        raise ModelFitError("noise fit: frequencies must be positive")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ModelFitError("noise fit: density holds NaN, zero or negatives")
+    power = density ** 2
+    matrix = np.column_stack([np.ones_like(frequency), frequency ** 2, 1 / frequency])
+    weighted = matrix / power[:, None]
+    norms = np.linalg.norm(weighted, axis=0)
+    solution, *_ = np.linalg.lstsq(weighted / norms, np.ones_like(power), rcond=None)
+    flat, rise, flicker = solution / norms
+    if flat <= 0 or rise < 0 or flicker < 0:
+        raise ModelFitError(f"noise fit: flat {flat:.3g} A^2/Hz, f^2 part "
+                            f"{rise:.3g} A^2/Hz^3 and 1/f part {flicker:.3g} "
+                            f"A^2, expected none negative")
+    return flat, rise, flicker
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+@dataclass
+class Parameters:
+    loop_gain:        float
+    pole_amplifier:   float
+    pole_higher:      float
+    follower_ratio:   float
+    r_feedback:       float
+    c_feedback:       float
+    c_input:          float
+    integrator_unity: float
+    integrator_gain:  float
+    alc_gm:           float
+    alc_range:        float
+    alc_pole:         float
+    noise_flat:       float
+    noise_rise:       float
+    noise_flicker:    float
+
+    @property
+    def c_total(self):
+        return self.c_input + self.c_feedback + PHOTODIODE
+
+    @property
+    def pole_input(self):
+        return 1 / (2 * math.pi * self.r_feedback * self.c_total)
+
+    @property
+    def zero(self):
+        return 1 / (2 * math.pi * self.r_feedback * self.c_feedback)
+
+    def check(self):
+        """Refuses values that cannot describe this loop."""
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if not math.isfinite(value) or value < 0:
+                raise ModelFitError(f"{item.name} = {value:.4g}, expected a "
+                                    f"finite value, not negative")
+        if not 0 < self.pole_amplifier < self.pole_input < self.pole_higher:
+            raise ModelFitError(
+                f"poles swapped: pA {self.pole_amplifier / 1e6:.4g} MHz, p_in "
+                f"{self.pole_input / 1e6:.4g} MHz and ph "
+                f"{self.pole_higher / 1e6:.4g} MHz must rise in that order")
+        if self.loop_gain <= 1:
+            raise ModelFitError(f"loop gain {self.loop_gain:.4g}, expected over 1")
+        return self
+
+    def card(self, name="gumtia_fit"):
+        """ngspice .model card for the compiled module."""
+        values = "\n".join(f"+ {item.name:<17} = {getattr(self, item.name):.6g}"
+                           for item in fields(self))
+        return f".model {name} gumtia_model\n{values}\n"
+
+
+def alc_range(gm, current, swing=ALC_SWING):
+    """Tail limit R of I = R tanh(gm v / R) through the current at v = swing."""
+    linear = gm * swing
+    if current <= 0 or gm <= 0:
+        raise ModelFitError(f"ALC: gm {gm:.3g} S and current {current:.3g} A "
+                            f"at {swing} V, expected positive")
+    if current >= 0.999 * linear:
+        return 10 * current
+    low, high = current, 1e3 * current
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if middle * math.tanh(linear / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def derive(figures, loop_poles, noise):
+    """Model parameters from the block benches' figures.
+
+    FIGURES maps bench to its printed figures; LOOP_POLES is higher_pole()'s
+    result; NOISE is fit_noise()'s (flat, rise, flicker).
+    """
+    def get(bench, name):
+        try:
+            return figures[bench][name]
+        except KeyError:
+            raise ModelFitError(f"{bench}: no figure {name}") from None
+
+    a1 = 10 ** (get("stage1", "a1_db") / 20)
+    a2 = 10 ** (get("ftd", "a2_db") / 20)
+    c_feedback = get("fbnet", "cf_ff") * 1e-15
+    gm = get("alcgm", "gm_us") * 1e-6
+    flat, rise, flicker = noise
+    # The inputs draw nothing at DC, so T0 takes the feedback followers'
+    # open-circuit gain; the outputs follow the feedback swing into R_F
+    parameters = Parameters(
+        loop_gain        = a1 * a2 * get("followers", "afb_open"),
+        pole_amplifier   = get("stage1", "pole_mhz") * 1e6,
+        pole_higher      = loop_poles["pole_higher_hz"],
+        follower_ratio   = get("followers", "follower_ratio"),
+        r_feedback       = get("fbnet", "rf_ohm"),
+        c_feedback       = c_feedback,
+        c_input          = get("input", "cin_ff") * 1e-15 - c_feedback,
+        integrator_unity = get("integrator", "unity_khz") * 1e3,
+        integrator_gain  = 10 ** (get("integrator", "gain_1hz_db") / 20),
+        alc_gm           = gm,
+        alc_range        = alc_range(gm, get("alcgm", "high_ua") * 1e-6),
+        alc_pole         = get("alcgm", "pole_khz") * 1e3,
+        noise_flat       = flat,
+        noise_rise       = rise,
+        noise_flicker    = flicker)
+    return parameters.check()
