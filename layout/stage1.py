@@ -345,8 +345,10 @@ def fold_half(cell):
 
     # o1 bus from the cascode drain to the o1 caps
     o1_y = cascode["drain"][1] - 0.4
-    _, side, _, _ = SIZES["o1_cap"]
-    o1_end = O1_CAP_X + side + O1_CAP_GAP + side / 2 + 3.0
+    _, side, _, count = SIZES["o1_cap"]
+    pitch = side + O1_CAP_GAP
+    o1_end = O1_CAP_X + (count - 1) * pitch + side / 2 + 3.0
+    o1_row = O1_CAP_X + count * pitch
     o1 = d.rect(cell, "met2", cascode["drain"][0], o1_y, o1_end, o1_y + O1_BUS)
     bus_via(cell, cascode["drain"], "up")
     shapes["o1"] = o1
@@ -375,7 +377,7 @@ def fold_half(cell):
     _, side, _, count = SIZES["cm_cap"]
     cap_y = o1_y + O1_BUS + CAP_SPACE
     rail_y = max(cap_y + side + CAP_SPACE, row[3] + 1.0)
-    link_x = CM_CAP_X + 2 * side + CM_CAP_GAP + 1.5
+    link_x = max(CM_CAP_X + 2 * side + CM_CAP_GAP + 1.5, o1_row)
     vdd = d.rect(cell, "met1", VSS_X, rail_y, link_x, rail_y + RAIL)
     rail_stack(cell, VDD_X, vdd)
     d.rect(cell, "met1", load["top"][0], load["top"][1], load["top"][2], vdd[3])
@@ -513,9 +515,10 @@ def build(library):
     upper = fold_half(cell)
     lower = place(cell, fold_half, flip=True)
     o1_y = upper["o1"][1]
-    o1_cap(cell, o1_y)
-    place(cell, lambda scratch: o1_cap(scratch, o1_y),
-          dx=SIZES["o1_cap"][1] + O1_CAP_GAP, flip=True)
+    _, side, _, count = SIZES["o1_cap"]
+    for index in range(count):
+        place(cell, lambda scratch: o1_cap(scratch, o1_y),
+              dx=index * (side + O1_CAP_GAP), flip=index % 2 == 1)
     amp = cmfb(cell, upper["vss"], upper["vdd"])
 
     # Supply columns on met3
