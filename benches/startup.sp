@@ -23,6 +23,7 @@ rramp   ramp_s 0    1meg
 set num_threads=1
 save vdd vdd#branch ramp_s inp inn xdut.xopen.o1p xdut.xopen.o1n xdut.o1cm xdut.o2p xdut.o2n
 save xdut.xopen.vicm xdut.xopen.vcm1 xdut.fbcm xdut.vint outp outn
+save xdut.xopen.vbn
 * Started operating point
 op
 let started_ma = -i(vdd) * 1e3
@@ -42,6 +43,7 @@ end
 * Ramp
 let stop = ramp_time + 30u
 tran 10n $&stop
+wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.xopen.vbn) v(xdut.vint)
 .include settle.inc
 if ok[last] < 0.5
   echo "startup: current or levels outside their windows at the end, no figure"

@@ -20,8 +20,8 @@ xrn4    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=21.7
 * ------------------------------------------------------------------------------
 * C_F units
 * ------------------------------------------------------------------------------
-* Two 0.15 pF units a side, 0.29 pF, phantom zero near 0.84 GHz. Bottom plates
-* on the fb side, which the followers drive.
+* Two 0.2 pF units a side, 0.40 pF with fringe, phantom zero near 0.61 GHz.
+* Bottom plates on the fb side, which the followers drive.
 xcp1    inp   fbn   sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xcp2    inp   fbn   sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xcn1    inn   fbp   sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8

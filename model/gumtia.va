@@ -16,8 +16,11 @@
 //
 //     Zt = 2 R_F (A_out/A_fb) T0 / (1 + T0)  at mid band.
 //
-// ph stands for o2, the followers and the fold nodes together. The photodiode
-// capacitance stays outside the model, as in the benches.
+// The inputs draw no current at DC, so T0 = A1 A2 A_fb takes the feedback
+// followers' open-circuit gain, while the ratio takes their gain into R_F.
+// Their output resistance, o2, the output followers and the fold nodes are
+// lumped into ph. The photodiode capacitance stays outside the model, as in
+// the benches.
 
 module gumtia_model(inp, inn, outp, outn);
     inout inp, inn, outp, outn;

@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py  Datasheet curves from the ac and eye benches
+# plots.py  Datasheet curves from fresh bench runs
 # ==============================================================================
 import argparse
 import sys
@@ -14,10 +14,15 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools.spice_output import SpiceOutputError, read_response, read_waveform  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-PERIOD  = 2.5e-9
-START   = 20e-9
-WARMUP  = 32
+CORNERS  = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PERIOD   = 2.5e-9
+START    = 20e-9
+WARMUP   = 32
+SETTLING = 12e-6
+
+# Vector order of the wrdata files
+STEP     = {"vod": 0, "vint": 1}
+STARTUP  = {"vdd": 0, "outp": 1, "outn": 2, "vbn": 3, "vint": 4}
 
 
 # ------------------------------------------------------------------------------
@@ -59,15 +64,96 @@ def eye_plot(path, out):
     figure.savefig(out)
 
 
+# ------------------------------------------------------------------------------
+# Input noise
+# ------------------------------------------------------------------------------
+def noise_plot(folder, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, density = read_waveform(folder / corner / "inoise.txt")
+        axis.semilogx(frequency, density * 1e12, label=corner)
+    axis.set_xlim(1e6, 2e8)
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (pA/sqrt(Hz))")
+    axis.set_title("Input noise current, extracted core, signoff sim noise")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Ambient step
+# ------------------------------------------------------------------------------
+def step_plot(path, out):
+    time, vod = read_waveform(path, STEP["vod"])
+    _, vint = read_waveform(path, STEP["vint"])
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=100)
+    top.plot(time * 1e6, vod * 1e3, color="tab:blue", linewidth=0.8)
+    top.set_ylabel("outp - outn (mV)")
+    bottom.plot(time * 1e6, vint, color="tab:red", linewidth=0.8)
+    bottom.set_ylabel("vint (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(time[0] * 1e6, time[-1] * 1e6)
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    top.set_title("50 uA ambient step into inp at 1 us, tt, extracted core,\n"
+                  "signoff sim dcstep --samples 0", fontsize=10)
+    figure.align_ylabels()
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+def startup_plot(path, out):
+    vectors = {}
+    for name, index in STARTUP.items():
+        time, vectors[name] = read_waveform(path, index)
+    supply = vectors["vdd"]
+    ramp = time[np.argmax(supply >= 0.999 * supply[-1])]
+    common = (vectors["outp"] + vectors["outn"]) / 2
+    difference = vectors["outp"] - vectors["outn"]
+    figure, (levels, output) = plt.subplots(
+        2, 1, sharex=True, figsize=(6, 3.6), dpi=100,
+        gridspec_kw={"height_ratios": [3, 2]})
+    levels.plot(time * 1e6, supply, label="vdd", linewidth=0.8)
+    levels.plot(time * 1e6, vectors["vint"], label="vint", linewidth=0.8)
+    levels.plot(time * 1e6, vectors["vbn"], label="vbn", linewidth=0.8)
+    levels.plot(time * 1e6, common, label="output common mode", linewidth=0.8)
+    levels.set_ylim(-0.1, 2.0)
+    levels.set_ylabel("level (V)")
+    levels.legend(fontsize=7, ncol=2, loc="lower right")
+    output.plot(time * 1e6, difference * 1e3, color="tab:blue", linewidth=0.8)
+    output.set_ylabel("outp - outn (mV)")
+    output.set_xlabel(f"time (us), first {SETTLING * 1e6:.3g} us of {time[-1] * 1e6:.3g} us")
+    output.set_xlim(0, SETTLING * 1e6)
+    for axis in (levels, output):
+        axis.grid(True, linewidth=0.3)
+    levels.set_title(f"Start-up on a {ramp * 1e6:.3g} us supply ramp, tt, extracted core,\n"
+                     f"signoff sim startup --at ramp={ramp * 1e6:.3g}u", fontsize=10)
+    figure.align_ylabels()
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves.")
     parser.add_argument("--ac", type=Path, required=True, help="run folder of the ac bench")
     parser.add_argument("--eye", type=Path, required=True, help="eye.txt of the eye bench at tt")
+    parser.add_argument("--noise", type=Path, required=True, help="run folder of the noise bench")
+    parser.add_argument("--step", type=Path, required=True, help="dcstep.txt of the dcstep bench at tt")
+    parser.add_argument("--startup", type=Path, required=True, help="startup.txt of the startup bench at tt")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     try:
         response_plot(args.ac, args.out / "zt_response.png")
         eye_plot(args.eye, args.out / "eye_tt.png")
+        noise_plot(args.noise, args.out / "noise_density.png")
+        step_plot(args.step, args.out / "step_response.png")
+        startup_plot(args.startup, args.out / "startup.png")
     except SpiceOutputError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

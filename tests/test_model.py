@@ -1,0 +1,277 @@
+# ==============================================================================
+# test_model.py  Model parameter fit and block-bench reading
+# ==============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools.model import ModelError, block_figures, expand, fit_blocks
+from tools.modelfit import (PHOTODIODE, ModelFitError, Parameters, alc_range,
+                            derive, fit_noise, fit_poles, higher_pole,
+                            time_constant)
+
+TOLERANCE = 0.01
+
+
+def near(found, expected, tolerance=TOLERANCE):
+    return abs(found / expected - 1) <= tolerance
+
+
+def response(frequency, gain, poles, zeros=(), pairs=()):
+    s = 2j * math.pi * np.asarray(frequency)
+    value = gain * np.ones_like(s)
+    for zero in zeros:
+        value = value * (1 + s / (2 * math.pi * zero))
+    for pole in poles:
+        value = value / (1 + s / (2 * math.pi * pole))
+    for hz, q in pairs:
+        omega = 2 * math.pi * hz
+        value = value / (1 + s / (q * omega) + (s / omega) ** 2)
+    return value
+
+
+FREQUENCY = np.logspace(5, 10, 201)
+
+
+# ------------------------------------------------------------------------------
+# Response fit
+# ------------------------------------------------------------------------------
+def test_two_poles_and_zero_recovered():
+    loop = response(FREQUENCY, 25, [18e6, 280e6], [600e6])
+    entries, zeros, error = fit_poles(FREQUENCY, loop, order=2, zeros=1)
+    assert error < 1e-6
+    assert [entry["kind"] for entry in entries] == ["real", "real"]
+    assert near(entries[0]["hz"], 18e6)
+    assert near(entries[1]["hz"], 280e6)
+    assert not near(entries[0]["hz"], 36e6)
+    assert near(abs(zeros[0]) / (2 * math.pi), 600e6)
+    assert zeros[0].real < 0
+
+
+def test_higher_poles_lumped_by_time_constant():
+    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    found = higher_pole(FREQUENCY, loop, order=5)
+    tau = 1 / (2 * math.pi * 4.8e9) + 1 / (0.57 * 2 * math.pi * 3.3e9)
+    assert near(found["pole_amplifier_hz"], 18e6)
+    assert near(found["pole_input_hz"], 280e6)
+    assert near(found["pole_higher_hz"], 1 / (2 * math.pi * tau))
+    assert not near(found["pole_higher_hz"], 4.8e9, 0.5)
+
+
+def test_time_constant_of_pair_and_real_pole():
+    entries = [{"kind": "real", "hz": 1e9, "q": None},
+               {"kind": "pair", "hz": 2e9, "q": 0.5}]
+    assert near(time_constant(entries), 2 / (2 * math.pi * 1e9))
+
+
+def test_negative_pole_refused():
+    s = 2j * math.pi * FREQUENCY
+    unstable = 25 / ((1 + s / (2 * math.pi * 18e6)) * (1 - s / (2 * math.pi * 280e6)))
+    with pytest.raises(ModelFitError, match="negative"):
+        fit_poles(FREQUENCY, unstable, order=2, zeros=0)
+
+
+def test_complex_low_poles_refused():
+    loop = response(FREQUENCY, 25, [4.8e9], [600e6], [(100e6, 2.0)])
+    with pytest.raises(ModelFitError, match="not both real"):
+        higher_pole(FREQUENCY, loop, order=3)
+
+
+def test_poor_loop_fit_refused():
+    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    rough = loop * (1 + 0.02 * np.sin(np.log(FREQUENCY) * 7))
+    assert higher_pole(FREQUENCY, rough, order=5)["error"] > 0.01
+    with pytest.raises(ModelFitError, match="error"):
+        higher_pole(FREQUENCY, rough, order=5, limit=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+def parameters(**changes):
+    values = dict(loop_gain=21.4, pole_amplifier=18e6, pole_higher=1.4e9,
+                  follower_ratio=1.29, r_feedback=654, c_feedback=0.4e-12,
+                  c_input=0.16e-12, integrator_unity=150e3, integrator_gain=1800,
+                  alc_gm=0.5e-3, alc_range=117e-6, alc_pole=190e3,
+                  noise_flat=3.3e-23, noise_rise=6e-40, noise_flicker=6e-17)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def test_plan_values_pass():
+    checked = parameters().check()
+    assert near(checked.pole_input, 1 / (2 * math.pi * 654 * (0.56e-12 + PHOTODIODE)))
+    assert near(checked.zero, 1 / (2 * math.pi * 654 * 0.4e-12))
+
+
+def test_swapped_poles_refused_both_ways():
+    with pytest.raises(ModelFitError, match="swapped"):
+        parameters(pole_amplifier=400e6).check()
+    with pytest.raises(ModelFitError, match="swapped"):
+        parameters(pole_higher=100e6).check()
+
+
+def test_negative_value_refused():
+    with pytest.raises(ModelFitError, match="c_input"):
+        parameters(c_input=-0.05e-12).check()
+    with pytest.raises(ModelFitError, match="noise_flat"):
+        parameters(noise_flat=float("nan")).check()
+
+
+def test_card_lists_every_parameter():
+    card = parameters().card()
+    assert card.startswith(".model gumtia_fit gumtia_model")
+    assert "+ loop_gain         = 21.4" in card
+    assert card.count("\n+ ") == 15
+
+
+FIGURES = {
+    "stage1":     {"a1_db": 20 * math.log10(12.9), "pole_mhz": 18.0},
+    "ftd":        {"a2_db": 20 * math.log10(1.9)},
+    "followers":  {"afb": 0.68, "afb_open": 0.87, "follower_ratio": 1.29},
+    "fbnet":      {"rf_ohm": 654.0, "cf_ff": 398.0},
+    "input":      {"cin_ff": 559.0},
+    "alcgm":      {"gm_us": 498.0, "pole_khz": 188.0, "high_ua": 114.0},
+    "integrator": {"unity_khz": 152.0, "gain_1hz_db": 65.0},
+}
+POLES = {"pole_higher_hz": 1.4e9}
+
+
+def test_derive_takes_the_open_follower_gain():
+    found = derive(FIGURES, POLES, (3.3e-23, 6e-40, 6e-17))
+    assert near(found.loop_gain, 12.9 * 1.9 * 0.87)
+    assert not near(found.loop_gain, 12.9 * 1.9 * 0.68, 0.1)
+    assert near(found.c_input, 161e-15)
+    assert near(found.pole_amplifier, 18e6)
+    assert near(found.alc_gm, 498e-6)
+
+
+def test_derive_missing_figure_fails():
+    figures = {name: dict(values) for name, values in FIGURES.items()}
+    del figures["followers"]["afb_open"]
+    with pytest.raises(ModelFitError, match="afb_open"):
+        derive(figures, POLES, (3.3e-23, 6e-40, 6e-17))
+
+
+def test_alc_range_recovered():
+    gm, limit = 0.5e-3, 120e-6
+    current = limit * math.tanh(gm * 0.5 / limit)
+    assert near(alc_range(gm, current), limit)
+    with pytest.raises(ModelFitError):
+        alc_range(gm, -current)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def test_noise_parts_recovered():
+    frequency = np.logspace(6, np.log10(200e6), 116)
+    density = np.sqrt(3.3e-23 + 6e-40 * frequency ** 2 + 6e-17 / frequency)
+    flat, rise, flicker = fit_noise(frequency, density)
+    assert near(flat, 3.3e-23)
+    assert near(rise, 6e-40)
+    assert near(flicker, 6e-17)
+
+
+def test_noise_fit_refuses_bad_density():
+    frequency = np.logspace(6, 8, 20)
+    with pytest.raises(ModelFitError):
+        fit_noise(frequency, np.full(20, np.nan))
+    with pytest.raises(ModelFitError):
+        fit_noise(frequency, np.zeros(20))
+    sagging = np.sqrt(1e-22 - 5e-40 * frequency ** 2)
+    with pytest.raises(ModelFitError, match="negative"):
+        fit_noise(frequency, sagging)
+
+
+# ------------------------------------------------------------------------------
+# Block-bench output
+# ------------------------------------------------------------------------------
+def test_block_figures_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: stage1\na1_db = 2.22e+01\npole_mhz = 1.8e+01\n")
+    assert block_figures(log, ["a1_db", "pole_mhz"]) == {"a1_db": 22.2, "pole_mhz": 18.0}
+
+
+def test_block_figures_missing_or_garbled_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("a1_db = 2.22e+01\n")
+    with pytest.raises(ModelError, match="pole_mhz"):
+        block_figures(log, ["a1_db", "pole_mhz"])
+    log.write_text("a1_db = 2.22e+01\npole_mhz = 1.8e+0x1\n")
+    with pytest.raises(ModelError, match="not a number"):
+        block_figures(log, ["a1_db", "pole_mhz"])
+    with pytest.raises(ModelError, match="no such file"):
+        block_figures(tmp_path / "absent.log", ["a1_db"])
+
+
+def write_block_files(folder, loop_text, noise_text):
+    (folder / "loop").mkdir()
+    (folder / "noise").mkdir()
+    (folder / "loop" / "loop.txt").write_text(loop_text)
+    (folder / "noise" / "inoise.txt").write_text(noise_text)
+
+
+def test_fit_blocks_from_files(tmp_path):
+    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    noise_frequency = np.logspace(6, np.log10(200e6), 50)
+    density = np.sqrt(3.3e-23 + 6e-40 * noise_frequency ** 2 + 6e-17 / noise_frequency)
+    write_block_files(
+        tmp_path,
+        "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop)),
+        "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(noise_frequency, density)))
+    found, poles = fit_blocks(tmp_path, FIGURES)
+    assert near(found.noise_flat, 3.3e-23)
+    assert near(poles["pole_amplifier_hz"], 18e6)
+
+
+def test_fit_blocks_garbled_loop_fails(tmp_path):
+    write_block_files(tmp_path, "1e6 2.5e1 -1.0e0\n2e6 2.4e1 nonsense\n",
+                      "1e6 1e-11\n")
+    with pytest.raises(ModelError, match="non-numeric"):
+        fit_blocks(tmp_path, FIGURES)
+
+
+def test_fit_blocks_missing_noise_fails(tmp_path):
+    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    (tmp_path / "loop").mkdir()
+    (tmp_path / "loop" / "loop.txt").write_text(
+        "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop)))
+    with pytest.raises(ModelError, match="no such file"):
+        fit_blocks(tmp_path, FIGURES)
+
+
+# ------------------------------------------------------------------------------
+# Decks on the sign-off netlist
+# ------------------------------------------------------------------------------
+def test_expand_takes_drawn_cells_from_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gumtia_fbnet inp inn fbp fbn vss\n"
+                       "r1 inp fbn 654\nr2 inn fbp 654\n.ends gumtia_fbnet\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = expand(Path("benches/fbnet.sp"), header, netlist)
+    lines = deck.splitlines()
+    assert lines[0].startswith("* GUMTIA feedback network")
+    assert lines[1] == f'.include "{header.resolve()}"'
+    assert lines[2] == f'.include "{netlist.resolve()}"'
+    assert ".subckt gumtia_fbnet" not in deck.lower()
+    assert "xdut    inp   inn   fbp   fbn   0" in deck
+
+
+def test_expand_inlines_cells_not_in_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing\n")
+    deck = expand(Path("benches/fbnet.sp"), tmp_path / "header.spice", netlist)
+    assert deck.lower().count(".subckt gumtia_fbnet") == 1
+
+
+def test_expand_missing_include_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\n.include absent.sp\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(ModelError, match="missing"):
+        expand(bench, tmp_path / "header.spice", netlist)
