@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 OPENVAF ?= openvaf
 
-.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep test signoff clean
+.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -35,10 +35,18 @@ poles:
 	$(PYTHON) tools/poles.py --order 5 --from-hz 2e6 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
 
 # Datasheet curves, written to doc/ from fresh runs
-plots:
-	signoff sim $(CONFIG) ac
+plots: layout
+	signoff sim $(CONFIG) ac -j 2
+	signoff sim $(CONFIG) noise -j 2
 	signoff sim $(CONFIG) eye --corner tt
-	$(PYTHON) tools/plots.py --ac build/signoff/gumtia.sim.ac/spec/ac --eye build/signoff/gumtia.sim.eye/spec/eye/tt/eye.txt
+	signoff sim $(CONFIG) dcstep --corner tt --samples 0
+	signoff sim $(CONFIG) startup --corner tt --at ramp=1u
+	$(PYTHON) tools/plots.py receiver \
+	  --ac      build/signoff/gumtia.sim.ac/spec/ac \
+	  --eye     build/signoff/gumtia.sim.eye/spec/eye/tt/eye.txt \
+	  --noise   build/signoff/gumtia.sim.noise/spec/noise \
+	  --step    build/signoff/gumtia.sim.dcstep/spec/dcstep/tt/dcstep.txt \
+	  --startup build/signoff/gumtia.sim.startup/spec/startup/tt_ramp_1u/startup.txt
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -64,7 +72,7 @@ CROSSINGS := ss_cold_low_passives ff_hot_1v62_low_passives ff_hot_1v62_high_pass
 CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
 
 # Every row at the five corners and the four crossings
-crossings: layout
+crossings: layout model
 	signoff run crossings/gumtia_crossings.toml --only spec -j $(JOBS) --out build/crossings
 
 # Smallest Vds - Vdsat of each block at every corner and crossing
@@ -87,6 +95,20 @@ wiresweep:
 mismatch:
 	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples 100 --out build/mismatch -j $(JOBS)
 	$(PYTHON) tools/mismatch.py build/mismatch/spec/dcstep
+
+# PRBS15 eyes, BER estimate and sensitivity of the model at the five corners.
+# Every step runs even after a failed one, so that the table shows each
+# corner's failure, and the target fails at the end.
+eyes: model layout
+	status=0; \
+	signoff sim $(CONFIG) model --out build/eyes/model -j $(JOBS) || status=1; \
+	signoff sim $(CONFIG) eye --corner tt --out build/eyes/transistor || status=1; \
+	$(PYTHON) tools/eyes.py --model build/eyes/model \
+	  --transistor build/eyes/transistor/spec/eye/tt/eye.txt --out build/eyes || status=1; \
+	$(PYTHON) tools/plots.py eyes --prbs15 build/eyes/tt/prbs15.txt \
+	  --prbs7 build/eyes/tt/prbs7.txt \
+	  --transistor build/eyes/transistor/spec/eye/tt/eye.txt || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

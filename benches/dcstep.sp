@@ -22,6 +22,7 @@ save outp outn xdut.vint
 * ------------------------------------------------------------------------------
 tran 10n 21u
 let vod = v(outp) - v(outn)
+set wr_vecnames
 wrdata dcstep.txt vod v(xdut.vint)
 meas tran vint_rest_v  find v(xdut.vint) at=0.9u
 meas tran vint_inp_v   find v(xdut.vint) at=21u

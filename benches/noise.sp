@@ -23,5 +23,9 @@ setplot noise2
 let in_rms_na = inoise_total * 1e9
 let out_rms_uv = onoise_total * 1e6
 print in_rms_na out_rms_uv
+* Output noise density past the loop's band, for the model's fit only
+noise v(outp,outn) iphoto dec 20 1meg 10g
+setplot noise3
+wrdata onoise.txt onoise_spectrum
 .endc
 .end

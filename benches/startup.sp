@@ -43,6 +43,7 @@ end
 * Ramp
 let stop = ramp_time + 30u
 tran 10n $&stop
+set wr_vecnames
 wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.xopen.vbn) v(xdut.vint)
 .include settle.inc
 if ok[last] < 0.5

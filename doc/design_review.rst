@@ -104,8 +104,8 @@ DR14  serious    stage-1 tail 13 mV over Vdsat    PMOS unit at 2.5 uA/um and a  
                                                   bias current
 DR15  serious    o1 CMFB pair 2 mV into triode    pfet_01v8_lvt loads, 0.25 V      ``make margins``, ``cmfb``      pair 348 mV over Vdsat at
                  at ss_cold                       less Vsg                                                         ss_cold; o1 loop 78.1 deg
-DR16  serious    a two-pole model misses the      one effective higher pole from   ``model.bw_error_pct``          not run, the model is not built
-                 bandwidth by 12 to 16 %          the loop bench's pole fit                                        (``signoff/pending``)
+DR16  serious    a two-pole model misses the      one effective higher pole from   ``model.bw_error_pct``          2.3 % at tt, 3.9 % at most
+                 bandwidth by 12 to 16 %          the loop bench's pole fit                                        (ss_cold), core extracted
 DR17  minor      ``fall=last`` could hide a dip   ``fall=1`` in the ac bench       ``ac.bw_mhz``                   same figures
 DR18  minor      start-up called settled with     row also waits for the output    ``startup.settle_us``           6.2 us at ss_cold, 1 us ramp
                  16 mV of output difference       difference (5 mV) and vint

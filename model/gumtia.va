@@ -25,7 +25,7 @@
 module gumtia_model(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical amplifier, higher, fbp, fbn, rise_noise, integrator, gate;
+    electrical amplifier, higher, fbp, fbn, rise_noise, loop_noise, integrator, gate;
 
     // -------------------------------------------------------------------------
     // Parameters
@@ -54,6 +54,11 @@ module gumtia_model(inp, inn, outp, outn);
     parameter real noise_rise       = 0        from [0:inf);  // A^2/Hz^3
     parameter real noise_flicker    = 0        from [0:inf);  // A^2
 
+    // Noise inside the loop, as a voltage on the feedback swing before ph.
+    // The loop holds it down in its band and passes it above, where o2, the
+    // followers and their sinks set the output noise.
+    parameter real noise_loop       = 0        from [0:inf);  // V^2/Hz
+
     // The f^2 part is a white voltage through a 1 pF plate
     localparam real plate = 1e-12;
 
@@ -63,18 +68,19 @@ module gumtia_model(inp, inn, outp, outn);
         // ---------------------------------------------------------------------
         // Amplifier, pA then ph
         // ---------------------------------------------------------------------
-        I(amplifier) <+ V(amplifier) + loop_gain * V(inp, inn)
+        I(amplifier) <+ V(amplifier) - loop_gain * V(inp, inn)
                         + ddt(V(amplifier)) / (`M_TWO_PI * pole_amplifier);
-        I(higher)    <+ V(higher) - V(amplifier)
+        V(loop_noise) <+ white_noise(noise_loop, "loop");
+        I(higher)    <+ V(higher) - V(amplifier) - V(loop_noise)
                         + ddt(V(higher)) / (`M_TWO_PI * pole_higher);
 
         // ---------------------------------------------------------------------
-        // Feedback followers and R_F parallel C_F
+        // Feedback followers and the crossed R_F parallel C_F
         // ---------------------------------------------------------------------
         V(fbp) <+ level_input + V(higher) / 2;
         V(fbn) <+ level_input - V(higher) / 2;
-        I(fbp, inp) <+ V(fbp, inp) / r_feedback + c_feedback * ddt(V(fbp, inp));
-        I(fbn, inn) <+ V(fbn, inn) / r_feedback + c_feedback * ddt(V(fbn, inn));
+        I(fbp, inn) <+ V(fbp, inn) / r_feedback + c_feedback * ddt(V(fbp, inn));
+        I(fbn, inp) <+ V(fbn, inp) / r_feedback + c_feedback * ddt(V(fbn, inp));
 
         // ---------------------------------------------------------------------
         // Inputs
@@ -96,7 +102,7 @@ module gumtia_model(inp, inn, outp, outn);
         // Ambient-light loop
         // ---------------------------------------------------------------------
         // Integrator of the output difference, then the gate filter
-        I(integrator) <+ V(integrator) / integrator_gain + V(outp, outn)
+        I(integrator) <+ V(integrator) / integrator_gain - V(outp, outn)
                          + ddt(V(integrator)) / (`M_TWO_PI * integrator_unity);
         I(gate)       <+ V(gate) - V(integrator)
                          + ddt(V(gate)) / (`M_TWO_PI * alc_pole);

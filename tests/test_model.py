@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.model import ModelError, block_figures, expand, fit_blocks
+from tools.model import (ModelError, block_figures, expand, fit_blocks, noise_from_runs,
+                         same_polarity)
 from tools.modelfit import (PHOTODIODE, ModelFitError, Parameters, alc_range,
                             derive, fit_noise, fit_poles, higher_pole,
                             time_constant)
@@ -95,7 +96,8 @@ def parameters(**changes):
                   follower_ratio=1.29, r_feedback=654, c_feedback=0.4e-12,
                   c_input=0.16e-12, integrator_unity=150e3, integrator_gain=1800,
                   alc_gm=0.5e-3, alc_range=117e-6, alc_pole=190e3,
-                  noise_flat=3.3e-23, noise_rise=6e-40, noise_flicker=6e-17)
+                  noise_flat=3.3e-23, noise_rise=6e-40, noise_flicker=6e-17,
+                  noise_loop=1.8e-16)
     values.update(changes)
     return Parameters(**values)
 
@@ -124,7 +126,7 @@ def test_card_lists_every_parameter():
     card = parameters().card()
     assert card.startswith(".model gumtia_fit gumtia_model")
     assert "+ loop_gain         = 21.4" in card
-    assert card.count("\n+ ") == 15
+    assert card.count("\n+ ") == 16
 
 
 FIGURES = {
@@ -140,7 +142,7 @@ POLES = {"pole_higher_hz": 1.4e9}
 
 
 def test_derive_takes_the_open_follower_gain():
-    found = derive(FIGURES, POLES, (3.3e-23, 6e-40, 6e-17))
+    found = derive(FIGURES, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
     assert near(found.loop_gain, 12.9 * 1.9 * 0.87)
     assert not near(found.loop_gain, 12.9 * 1.9 * 0.68, 0.1)
     assert near(found.c_input, 161e-15)
@@ -152,7 +154,7 @@ def test_derive_missing_figure_fails():
     figures = {name: dict(values) for name, values in FIGURES.items()}
     del figures["followers"]["afb_open"]
     with pytest.raises(ModelFitError, match="afb_open"):
-        derive(figures, POLES, (3.3e-23, 6e-40, 6e-17))
+        derive(figures, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
 
 
 def test_alc_range_recovered():
@@ -166,24 +168,47 @@ def test_alc_range_recovered():
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
+NOISE_FREQUENCY = np.logspace(6, 10, 81)
+TRANSIMPEDANCE  = 1600 / np.sqrt(1 + (NOISE_FREQUENCY / 4e8) ** 4)
+LOOP_UNIT       = (0.8 * (NOISE_FREQUENCY / 3e8) / np.sqrt(1 + (NOISE_FREQUENCY / 3e8) ** 2)
+                   / np.sqrt(1 + (NOISE_FREQUENCY / 1.5e9) ** 2))
+
+
+def output_density(flat, rise, flicker, loop):
+    current = flat + rise * NOISE_FREQUENCY ** 2 + flicker / NOISE_FREQUENCY
+    return np.sqrt(TRANSIMPEDANCE ** 2 * current + loop * LOOP_UNIT ** 2)
+
+
 def test_noise_parts_recovered():
-    frequency = np.logspace(6, np.log10(200e6), 116)
-    density = np.sqrt(3.3e-23 + 6e-40 * frequency ** 2 + 6e-17 / frequency)
-    flat, rise, flicker = fit_noise(frequency, density)
+    density = output_density(3.3e-23, 6e-40, 6e-17, 1.8e-16)
+    found = fit_noise(NOISE_FREQUENCY, density, TRANSIMPEDANCE, LOOP_UNIT)
+    for value, expected in zip(found, (3.3e-23, 6e-40, 6e-17, 1.8e-16)):
+        assert near(value, expected)
+    assert not near(found[3], 2 * 1.8e-16)
+
+
+def test_noise_part_not_present_comes_out_zero():
+    density = output_density(3.3e-23, 0.0, 6e-17, 1.8e-16)
+    flat, rise, flicker, loop = fit_noise(NOISE_FREQUENCY, density, TRANSIMPEDANCE,
+                                          LOOP_UNIT)
+    assert rise == 0
     assert near(flat, 3.3e-23)
-    assert near(rise, 6e-40)
-    assert near(flicker, 6e-17)
+    assert near(loop, 1.8e-16)
 
 
 def test_noise_fit_refuses_bad_density():
-    frequency = np.logspace(6, 8, 20)
-    with pytest.raises(ModelFitError):
-        fit_noise(frequency, np.full(20, np.nan))
-    with pytest.raises(ModelFitError):
-        fit_noise(frequency, np.zeros(20))
-    sagging = np.sqrt(1e-22 - 5e-40 * frequency ** 2)
-    with pytest.raises(ModelFitError, match="negative"):
-        fit_noise(frequency, sagging)
+    for bad in (np.full(81, np.nan), np.zeros(81), -output_density(3e-23, 0, 0, 0)):
+        with pytest.raises(ModelFitError):
+            fit_noise(NOISE_FREQUENCY, bad, TRANSIMPEDANCE, LOOP_UNIT)
+    with pytest.raises(ModelFitError, match="shape"):
+        fit_noise(NOISE_FREQUENCY[:-1], output_density(3e-23, 0, 0, 1e-16),
+                  TRANSIMPEDANCE, LOOP_UNIT)
+
+
+def test_noise_fit_needs_a_flat_part():
+    density = output_density(0.0, 0.0, 0.0, 1.8e-16)
+    with pytest.raises(ModelFitError, match="flat part"):
+        fit_noise(NOISE_FREQUENCY, density, TRANSIMPEDANCE, LOOP_UNIT)
 
 
 # ------------------------------------------------------------------------------
@@ -207,40 +232,66 @@ def test_block_figures_missing_or_garbled_fail(tmp_path):
         block_figures(tmp_path / "absent.log", ["a1_db"])
 
 
-def write_block_files(folder, loop_text, noise_text):
-    (folder / "loop").mkdir()
-    (folder / "noise").mkdir()
-    (folder / "loop" / "loop.txt").write_text(loop_text)
-    (folder / "noise" / "inoise.txt").write_text(noise_text)
+def loop_text(loop):
+    return "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop))
+
+
+def write(folder, name, text):
+    (folder / name).parent.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
 
 
 def test_fit_blocks_from_files(tmp_path):
     loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
-    noise_frequency = np.logspace(6, np.log10(200e6), 50)
-    density = np.sqrt(3.3e-23 + 6e-40 * noise_frequency ** 2 + 6e-17 / noise_frequency)
-    write_block_files(
-        tmp_path,
-        "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop)),
-        "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(noise_frequency, density)))
+    write(tmp_path, "loop/loop.txt", loop_text(loop))
     found, poles = fit_blocks(tmp_path, FIGURES)
-    assert near(found.noise_flat, 3.3e-23)
     assert near(poles["pole_amplifier_hz"], 18e6)
+    assert found.noise_flat == 0 and found.noise_loop == 0
 
 
 def test_fit_blocks_garbled_loop_fails(tmp_path):
-    write_block_files(tmp_path, "1e6 2.5e1 -1.0e0\n2e6 2.4e1 nonsense\n",
-                      "1e6 1e-11\n")
+    write(tmp_path, "loop/loop.txt", "1e6 2.5e1 -1.0e0\n2e6 2.4e1 nonsense\n")
     with pytest.raises(ModelError, match="non-numeric"):
         fit_blocks(tmp_path, FIGURES)
 
 
-def test_fit_blocks_missing_noise_fails(tmp_path):
-    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
-    (tmp_path / "loop").mkdir()
-    (tmp_path / "loop" / "loop.txt").write_text(
-        "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop)))
+def test_fit_blocks_missing_loop_fails(tmp_path):
     with pytest.raises(ModelError, match="no such file"):
         fit_blocks(tmp_path, FIGURES)
+
+
+def write_noise_runs(folder, density, unit=LOOP_UNIT):
+    write(folder, "noise/onoise.txt",
+          "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(NOISE_FREQUENCY, density)))
+    write(folder, "model_unit/onoise.txt",
+          "".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(NOISE_FREQUENCY, unit)))
+    write(folder, "model_unit/zt.txt",
+          "".join(f"{f:.9e} {z:.9e} 0\n" for f, z in zip(NOISE_FREQUENCY, TRANSIMPEDANCE)))
+
+
+def test_noise_from_runs(tmp_path):
+    write_noise_runs(tmp_path, output_density(3.3e-23, 0.0, 6e-17, 1.8e-16))
+    found = noise_from_runs(tmp_path, parameters())
+    assert near(found.noise_flat, 3.3e-23)
+    assert near(found.noise_loop, 1.8e-16)
+    assert found.loop_gain == 21.4
+
+
+def test_noise_from_runs_missing_or_garbled_fails(tmp_path):
+    write_noise_runs(tmp_path, output_density(3.3e-23, 0.0, 6e-17, 1.8e-16))
+    (tmp_path / "noise" / "onoise.txt").unlink()
+    with pytest.raises(ModelError, match="no such file"):
+        noise_from_runs(tmp_path, parameters())
+    write(tmp_path, "noise/onoise.txt", "1e6 1.6e-08\n2e6 1,2e-08\n")
+    with pytest.raises(ModelError, match="non-numeric"):
+        noise_from_runs(tmp_path, parameters())
+
+
+def test_noise_from_runs_on_other_grids_fails(tmp_path):
+    write_noise_runs(tmp_path, output_density(3.3e-23, 0.0, 6e-17, 1.8e-16),
+                     LOOP_UNIT[:-1])
+    with pytest.raises(ModelError, match="differ in frequency"):
+        noise_from_runs(tmp_path, parameters())
 
 
 # ------------------------------------------------------------------------------
@@ -275,3 +326,31 @@ def test_expand_missing_include_fails(tmp_path):
     netlist.write_text("* nothing\n")
     with pytest.raises(ModelError, match="missing"):
         expand(bench, tmp_path / "header.spice", netlist)
+
+
+# ------------------------------------------------------------------------------
+# Polarity
+# ------------------------------------------------------------------------------
+def write_zt(folder, bench, sign):
+    (folder / bench).mkdir()
+    rows = [f"{f:.6e} {sign * 1600.0:.6e} {-50.0:.6e}\n" for f in (1e6, 1e7, 1e8)]
+    (folder / bench / "zt.txt").write_text("".join(rows))
+
+
+def test_same_polarity_passes(tmp_path):
+    write_zt(tmp_path, "ac", 1)
+    write_zt(tmp_path, "model", 1)
+    same_polarity(tmp_path)
+
+
+def test_inverted_model_refused(tmp_path):
+    write_zt(tmp_path, "ac", 1)
+    write_zt(tmp_path, "model", -1)
+    with pytest.raises(ModelError, match="inverted"):
+        same_polarity(tmp_path)
+
+
+def test_polarity_without_model_response_fails(tmp_path):
+    write_zt(tmp_path, "ac", 1)
+    with pytest.raises(ModelError, match="no such file"):
+        same_polarity(tmp_path)

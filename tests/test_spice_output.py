@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tools.spice_output import (SpiceOutputError, read_columns, read_figures,
-                                read_response, read_waveform)
+                                read_named, read_response, read_waveform)
 
 
 def write(folder, name, text):
@@ -111,3 +111,26 @@ def test_vector_out_of_range(tmp_path):
 def test_nan_is_read_as_nan(tmp_path):
     path = write(tmp_path, "w.txt", "0.0 nan\n1.0 2.0\n")
     assert np.isnan(read_waveform(path)[1][0])
+
+
+def test_named_vectors_read_in_any_order(tmp_path):
+    path = write(tmp_path, "w.txt",
+                 " time  v(vdd)  time  vdd#branch  time  v(outp)\n"
+                 " 0.0   1.8     0.0   -3.8e-3     0.0   0.70\n"
+                 " 1.0   1.8     1.0   -3.9e-3     1.0   0.71\n")
+    time, vectors = read_named(path)
+    assert list(time) == [0.0, 1.0]
+    assert list(vectors["v(outp)"]) == [0.70, 0.71]
+    assert list(vectors["vdd#branch"]) == [-3.8e-3, -3.9e-3]
+
+
+def test_named_vectors_need_a_header(tmp_path):
+    path = write(tmp_path, "w.txt", "0.0 1.8\n1.0 1.8\n")
+    with pytest.raises(SpiceOutputError, match="no header"):
+        read_named(path)
+
+
+def test_named_vectors_on_one_scale(tmp_path):
+    path = write(tmp_path, "w.txt", "time v(a) time v(b)\n0.0 1.0 0.0 2.0\n1.0 1.0 2.0 2.0\n")
+    with pytest.raises(SpiceOutputError, match="scale column"):
+        read_named(path)

@@ -5,12 +5,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools import ngspice  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
 from tools.worst import worst  # noqa: E402
 
@@ -264,27 +264,12 @@ def deck(header, netlist, wires, top, devices):
 # Run and read
 # ------------------------------------------------------------------------------
 def simulate(folder):
-    """Run the deck in FOLDER. Returns the log's path.
-
-    ngspice -b exits 0 after a failed let or print, so the log is searched
-    for errors as well.
-    """
+    """Run the deck in FOLDER. Returns the log's path."""
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", DECK], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=MINUTES * 60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MarginError(f"ngspice did not run: {error}") from error
-    log = Path(folder) / LOG
-    log.write_text(done.stdout)
-    trouble = [line.strip() for line in done.stdout.splitlines()
-               if re.search(r"(?i)^\s*error\b|\berror:|is not available|"
-                            r"no such vector|singular matrix|"
-                            r"convergence problem|timestep too small", line)]
-    if done.returncode or trouble:
-        detail = trouble[0] if trouble else f"exit {done.returncode}"
-        raise MarginError(f"ngspice failed: {detail} (see {log})")
-    if "Transient op finished" in done.stdout:
+        log = ngspice.run(folder, DECK, LOG, MINUTES)
+    except ngspice.NgspiceError as error:
+        raise MarginError(str(error)) from error
+    if "Transient op finished" in log.read_text():
         print(f"margins: the operating point converged only by ngspice's "
               f"transient fallback (see {log})", file=sys.stderr)
     return log

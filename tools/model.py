@@ -4,14 +4,15 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from tools import ngspice  # noqa: E402
 from tools.modelfit import ModelFitError, derive, fit_noise, higher_pole  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures, read_response  # noqa: E402
 from tools.spice_output import read_waveform  # noqa: E402
@@ -19,6 +20,8 @@ from tools.spice_output import read_waveform  # noqa: E402
 CELLS   = ROOT / "cells"
 MINUTES = 10
 CARD    = "model.params"
+# Mid band, above the ALC loop and below the closed loop's corner
+POLARITY_HZ = 10e6
 
 # Block benches, the figures that the fit takes from each, and their files
 BLOCKS = {
@@ -61,6 +64,9 @@ noise v(outp,outn) iphoto dec 50 1meg 200meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 print in_rms_na
+noise v(outp,outn) iphoto dec 20 1meg 10g
+setplot noise3
+wrdata onoise.txt onoise_spectrum
 .endc
 .end
 """
@@ -139,27 +145,11 @@ def expand(deck, header, netlist):
 
 
 def simulate(folder, deck):
-    """Runs DECK in FOLDER and returns its log's path.
-
-    ngspice -b exits 0 after a failed let, print or meas, so the log is
-    searched for errors as well.
-    """
-    log = folder / "run.log"
+    """Runs DECK in FOLDER and returns its log's path."""
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=MINUTES * 60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ModelError(f"{folder.name}: ngspice did not run: {error}") from error
-    log.write_text(done.stdout)
-    trouble = [line.strip() for line in done.stdout.splitlines()
-               if re.search(r"(?i)^\s*error\b|\berror:|is not available|"
-                            r"no such vector|singular matrix|failed|"
-                            r"timestep too small|could not find", line)]
-    if done.returncode or trouble:
-        detail = trouble[0] if trouble else f"exit {done.returncode}"
-        raise ModelError(f"{folder.name}: ngspice failed: {detail} (see {log})")
-    return log
+        return ngspice.run(folder, deck, "run.log", MINUTES)
+    except ngspice.NgspiceError as error:
+        raise ModelError(f"{Path(folder).name}: {error}") from error
 
 
 def block_figures(log, names):
@@ -187,18 +177,17 @@ def run_blocks(folder, header, netlist):
 
 
 def fit_blocks(folder, figures):
+    """Parameters from the block benches, with the noise still zero."""
     try:
         frequency, loop = read_response(folder / "loop" / "loop.txt")
         poles = higher_pole(frequency, loop)
-        frequency, density = read_waveform(folder / "noise" / "inoise.txt")
-        noise = fit_noise(frequency, density)
-        return derive(figures, poles, noise), poles
+        return derive(figures, poles, (0.0, 0.0, 0.0, 0.0)), poles
     except (SpiceOutputError, ModelFitError) as error:
         raise ModelError(str(error)) from error
 
 
-def run_model(folder, parameters, header, osdi, corner):
-    place = folder / "model"
+def run_model(folder, parameters, header, osdi, corner, name="model"):
+    place = folder / name
     place.mkdir(parents=True, exist_ok=True)
     card = place / CARD
     card.write_text(parameters.card())
@@ -207,6 +196,66 @@ def run_model(folder, parameters, header, osdi, corner):
         osdi=Path(osdi).resolve()))
     return block_figures(simulate(place, "run.sp"), ["bw_mhz", "zt_1meg_dbohm",
                                                      "in_rms_na"])
+
+
+def output_rms(frequency, density):
+    """rms of a noise density over its frequencies, integrated in log f."""
+    integrand = density ** 2 * frequency
+    steps = np.diff(np.log(frequency))
+    return float(np.sqrt(np.sum((integrand[1:] + integrand[:-1]) / 2 * steps)))
+
+
+def fit_model_noise(folder, parameters, header, osdi, corner):
+    """Noise parts fitted to the transistors' output density.
+
+    A first model run with 1 V^2/Hz of loop noise alone gives the model's
+    transimpedance and the loop noise's path to the outputs.
+    """
+    unit = replace(parameters, noise_flat=0.0, noise_rise=0.0, noise_flicker=0.0,
+                   noise_loop=1.0)
+    run_model(folder, unit, header, osdi, corner, "model_unit")
+    return noise_from_runs(folder, parameters)
+
+
+def noise_from_runs(folder, parameters):
+    try:
+        frequency, density = read_waveform(folder / "noise" / "onoise.txt")
+        unit_frequency, loop_unit = read_waveform(folder / "model_unit" / "onoise.txt")
+        if unit_frequency.shape != frequency.shape or not np.allclose(
+                unit_frequency, frequency, rtol=1e-6):
+            raise ModelError("model and transistor noise runs differ in frequency")
+        zt_frequency, zt = read_response(folder / "model_unit" / "zt.txt")
+        transimpedance = np.exp(np.interp(np.log(frequency), np.log(zt_frequency),
+                                          np.log(np.abs(zt))))
+        flat, rise, flicker, loop = fit_noise(frequency, density, transimpedance,
+                                              loop_unit)
+        return replace(parameters, noise_flat=flat, noise_rise=rise,
+                       noise_flicker=flicker, noise_loop=loop).check()
+    except (SpiceOutputError, ModelFitError) as error:
+        raise ModelError(str(error)) from error
+
+
+def same_polarity(folder, at=POLARITY_HZ):
+    """Refuses a model whose output difference is inverted against the transistors'."""
+    try:
+        signs = []
+        for bench in ("ac", "model"):
+            frequency, zt = read_response(folder / bench / "zt.txt")
+            signs.append(np.sign(zt[np.argmin(np.abs(frequency - at))].real))
+    except SpiceOutputError as error:
+        raise ModelError(str(error)) from error
+    if signs[0] != signs[1] or signs[0] == 0:
+        raise ModelError(f"the model's output is inverted against the transistors' "
+                         f"at {at / 1e6:g} MHz")
+
+
+def wide_noise(folder):
+    """Output noise rms of the transistors and the model, 1 MHz to 10 GHz."""
+    try:
+        return {f"{name}_wide_uv": 1e6 * output_rms(*read_waveform(folder / bench / "onoise.txt"))
+                for name, bench in (("transistor", "noise"), ("model", "model"))}
+    except SpiceOutputError as error:
+        raise ModelError(str(error)) from error
 
 
 def report(parameters, poles, figures, model):
@@ -227,6 +276,8 @@ def report(parameters, poles, figures, model):
         ("transistor_zt_dbohm",   figures["ac"]["zt_1meg_dbohm"]),
         ("noise_na",              model["in_rms_na"]),
         ("transistor_noise_na",   figures["noise"]["in_rms_na"]),
+        ("output_noise_uv",       model["model_wide_uv"]),
+        ("transistor_output_noise_uv", model["transistor_wide_uv"]),
         ("transistor_bw_mhz",     transistor),
         ("bw_mhz",                model["bw_mhz"]),
         ("bw_error_pct",          error),
@@ -254,7 +305,11 @@ def main(argv=None):
             raise ModelError(f"{args.osdi}: no compiled model, run make model")
         figures = run_blocks(args.dir, args.header, args.netlist)
         parameters, poles = fit_blocks(args.dir, figures)
+        parameters = fit_model_noise(args.dir, parameters, args.header, args.osdi,
+                                     args.corner)
         model = run_model(args.dir, parameters, args.header, args.osdi, args.corner)
+        same_polarity(args.dir)
+        model.update(wide_noise(args.dir))
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

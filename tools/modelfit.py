@@ -82,33 +82,64 @@ def higher_pole(frequency, loop, order=LOOP_ORDER, start=LOOP_FROM, stop=LOOP_TO
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
-def fit_noise(frequency, density):
-    """Parts of an input noise density, S(f) = flat + rise f^2 + flicker / f.
+def least_squares_positive(matrix, target):
+    """Least squares with no coefficient negative, over every subset of columns.
 
-    DENSITY is in A/sqrt(Hz). Returns (flat, rise, flicker) in A^2/Hz,
-    A^2/Hz^3 and A^2, fitted for relative error.
+    Columns are scaled to unit norm first. Exact for the few columns here.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.ndim != 1:
+    norms = np.linalg.norm(matrix, axis=0)
+    if np.any(norms == 0) or not np.all(np.isfinite(norms)):
+        raise ModelFitError("noise fit: a part has no effect on the fit")
+    scaled = matrix / norms
+    count = scaled.shape[1]
+    best, best_residual = None, np.inf
+    for mask in range(1, 2 ** count):
+        kept = [column for column in range(count) if mask >> column & 1]
+        solution, *_ = np.linalg.lstsq(scaled[:, kept], target, rcond=None)
+        if np.any(solution < 0):
+            continue
+        residual = np.linalg.norm(scaled[:, kept] @ solution - target)
+        if residual < best_residual:
+            best = np.zeros(count)
+            best[kept] = solution
+            best_residual = residual
+    if best is None:
+        raise ModelFitError("noise fit: no fit with every part positive")
+    return best / norms
+
+
+def fit_noise(frequency, density, transimpedance, loop_unit):
+    """Noise parts of the model from the transistors' output noise density.
+
+    The output density is |Zt|^2 (flat + rise f^2 + flicker / f) from the
+    input current, plus loop times LOOP_UNIT, the model's output density for
+    a loop noise of 1 V^2/Hz. DENSITY and LOOP_UNIT are in V/sqrt(Hz) and
+    TRANSIMPEDANCE is |Zt| in ohm, all at FREQUENCY. Returns (flat, rise,
+    flicker, loop) in A^2/Hz, A^2/Hz^3, A^2 and V^2/Hz, fitted for relative
+    error with none negative; a part that the others cover comes out zero.
+    """
+    arrays = [np.asarray(values, dtype=float)
+              for values in (frequency, density, transimpedance, loop_unit)]
+    frequency, density, transimpedance, loop_unit = arrays
+    if any(values.shape != frequency.shape for values in arrays) or frequency.ndim != 1:
         raise ModelFitError("noise fit: frequencies and densities differ in shape")
-    if len(frequency) < 4:
-        raise ModelFitError(f"noise fit: {len(frequency)} points for 3 parts")
+    if len(frequency) < 5:
+        raise ModelFitError(f"noise fit: {len(frequency)} points for 4 parts")
     if np.any(frequency <= 0) or not np.all(np.isfinite(frequency)):
         raise ModelFitError("noise fit: frequencies must be positive")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0):
-        raise ModelFitError("noise fit: density holds NaN, zero or negatives")
+    for name, values in (("density", density), ("transimpedance", transimpedance),
+                         ("loop response", loop_unit)):
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ModelFitError(f"noise fit: {name} holds NaN, zero or negatives")
     power = density ** 2
-    matrix = np.column_stack([np.ones_like(frequency), frequency ** 2, 1 / frequency])
-    weighted = matrix / power[:, None]
-    norms = np.linalg.norm(weighted, axis=0)
-    solution, *_ = np.linalg.lstsq(weighted / norms, np.ones_like(power), rcond=None)
-    flat, rise, flicker = solution / norms
-    if flat <= 0 or rise < 0 or flicker < 0:
-        raise ModelFitError(f"noise fit: flat {flat:.3g} A^2/Hz, f^2 part "
-                            f"{rise:.3g} A^2/Hz^3 and 1/f part {flicker:.3g} "
-                            f"A^2, expected none negative")
-    return flat, rise, flicker
+    gain = transimpedance ** 2
+    matrix = np.column_stack([gain, gain * frequency ** 2, gain / frequency,
+                              loop_unit ** 2])
+    flat, rise, flicker, loop = least_squares_positive(matrix / power[:, None],
+                                                       np.ones_like(power))
+    if flat <= 0:
+        raise ModelFitError("noise fit: the flat part comes out zero")
+    return flat, rise, flicker, loop
 
 
 # ------------------------------------------------------------------------------
@@ -131,6 +162,7 @@ class Parameters:
     noise_flat:       float
     noise_rise:       float
     noise_flicker:    float
+    noise_loop:       float
 
     @property
     def c_total(self):
@@ -189,7 +221,8 @@ def derive(figures, loop_poles, noise):
     """Model parameters from the block benches' figures.
 
     FIGURES maps bench to its printed figures; LOOP_POLES is higher_pole()'s
-    result; NOISE is fit_noise()'s (flat, rise, flicker).
+    result; NOISE is fit_noise()'s (flat, rise, flicker, loop), or zeros
+    for a first card whose noise is yet to be fitted.
     """
     def get(bench, name):
         try:
@@ -201,7 +234,7 @@ def derive(figures, loop_poles, noise):
     a2 = 10 ** (get("ftd", "a2_db") / 20)
     c_feedback = get("fbnet", "cf_ff") * 1e-15
     gm = get("alcgm", "gm_us") * 1e-6
-    flat, rise, flicker = noise
+    flat, rise, flicker, loop = noise
     # The inputs draw nothing at DC, so T0 takes the feedback followers'
     # open-circuit gain; the outputs follow the feedback swing into R_F
     parameters = Parameters(
@@ -219,5 +252,6 @@ def derive(figures, loop_poles, noise):
         alc_pole         = get("alcgm", "pole_khz") * 1e3,
         noise_flat       = flat,
         noise_rise       = rise,
-        noise_flicker    = flicker)
+        noise_flicker    = flicker,
+        noise_loop       = loop)
     return parameters.check()

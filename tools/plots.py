@@ -12,7 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from tools.spice_output import SpiceOutputError, read_response, read_waveform  # noqa: E402
+from tools.eyes import LEAD  # noqa: E402
+from tools.spice_output import (SpiceOutputError, read_named, read_response,  # noqa: E402
+                                read_waveform)
 
 CORNERS  = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PERIOD   = 2.5e-9
@@ -21,8 +23,16 @@ WARMUP   = 32
 SETTLING = 12e-6
 
 # Vector order of the wrdata files
-STEP     = {"vod": 0, "vint": 1}
-STARTUP  = {"vdd": 0, "outp": 1, "outn": 2, "vbn": 3, "vint": 4}
+STEP     = {"vod": "vod", "vint": "v(xdut.vint)"}
+STARTUP  = {"vdd": "v(vdd)", "outp": "v(outp)", "outn": "v(outn)",
+            "vbn": "v(xdut.xopen.vbn)", "vint": "v(xdut.vint)"}
+
+
+def named(path, vector):
+    time, vectors = read_named(path)
+    if vector not in vectors:
+        raise SpiceOutputError(f"{path}: no vector {vector}")
+    return time, vectors[vector]
 
 
 # ------------------------------------------------------------------------------
@@ -87,8 +97,8 @@ def noise_plot(folder, out):
 # Ambient step
 # ------------------------------------------------------------------------------
 def step_plot(path, out):
-    time, vod = read_waveform(path, STEP["vod"])
-    _, vint = read_waveform(path, STEP["vint"])
+    time, vod = named(path, STEP["vod"])
+    _, vint = named(path, STEP["vint"])
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=100)
     top.plot(time * 1e6, vod * 1e3, color="tab:blue", linewidth=0.8)
     top.set_ylabel("outp - outn (mV)")
@@ -110,8 +120,8 @@ def step_plot(path, out):
 # ------------------------------------------------------------------------------
 def startup_plot(path, out):
     vectors = {}
-    for name, index in STARTUP.items():
-        time, vectors[name] = read_waveform(path, index)
+    for name, vector in STARTUP.items():
+        time, vectors[name] = named(path, vector)
     supply = vectors["vdd"]
     ramp = time[np.argmax(supply >= 0.999 * supply[-1])]
     common = (vectors["outp"] + vectors["outn"]) / 2
@@ -139,21 +149,78 @@ def startup_plot(path, out):
     figure.savefig(out)
 
 
+# ------------------------------------------------------------------------------
+# Model eyes
+# ------------------------------------------------------------------------------
+def folded(time, value, start, first=WARMUP):
+    keep = time >= start + first * PERIOD
+    return (time[keep] - start) % (2 * PERIOD), value[keep]
+
+
+def model_eye_plot(path, out):
+    time, value = read_waveform(path)
+    phase, value = folded(time, value, LEAD)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    counts, phases, levels = np.histogram2d(phase * 1e9, value * 1e3, bins=(200, 160))
+    axis.pcolormesh(phases, levels, np.log1p(counts.T), cmap="Blues", rasterized=True)
+    axis.set_xlabel("time in two bit periods (ns)")
+    axis.set_ylabel("outp - outn (mV)")
+    axis.set_title("Model eye at 400 Mb/s, PRBS15, 20 uA ambient on inp, tt,\n"
+                   "make eyes", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def eye_comparison_plot(model, transistor, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for path, colour, label in ((transistor, "tab:blue", "transistors, extracted core"),
+                                (model, "tab:orange", "model")):
+        time, value = read_waveform(path)
+        phase, value = folded(time, value, START)
+        breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+        for number, (part_time, part_value) in enumerate(
+                zip(np.split(phase, breaks), np.split(value, breaks))):
+            axis.plot(part_time * 1e9, part_value * 1e3, color=colour, linewidth=0.4,
+                      label=label if number == 0 else None)
+    axis.set_xlabel("time in two bit periods (ns)")
+    axis.set_ylabel("outp - outn (mV)")
+    axis.set_title("PRBS7 at 400 Mb/s, tt, model against transistors,\n"
+                   "make eyes", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves.")
-    parser.add_argument("--ac", type=Path, required=True, help="run folder of the ac bench")
-    parser.add_argument("--eye", type=Path, required=True, help="eye.txt of the eye bench at tt")
-    parser.add_argument("--noise", type=Path, required=True, help="run folder of the noise bench")
-    parser.add_argument("--step", type=Path, required=True, help="dcstep.txt of the dcstep bench at tt")
-    parser.add_argument("--startup", type=Path, required=True, help="startup.txt of the startup bench at tt")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    receiver = kinds.add_parser("receiver", help="curves of the transistor benches")
+    receiver.add_argument("--ac", type=Path, required=True, help="run folder of the ac bench")
+    receiver.add_argument("--eye", type=Path, required=True, help="eye.txt of the eye bench at tt")
+    receiver.add_argument("--noise", type=Path, required=True, help="run folder of the noise bench")
+    receiver.add_argument("--step", type=Path, required=True, help="dcstep.txt of the dcstep bench at tt")
+    receiver.add_argument("--startup", type=Path, required=True, help="startup.txt of the startup bench at tt")
+    eyes = kinds.add_parser("eyes", help="eyes of the model from make eyes")
+    eyes.add_argument("--prbs15", type=Path, required=True, help="model PRBS15 waveform at tt")
+    eyes.add_argument("--prbs7", type=Path, required=True, help="model PRBS7 waveform at tt")
+    eyes.add_argument("--transistor", type=Path, required=True, help="eye.txt of the eye bench at tt")
     args = parser.parse_args(argv)
     try:
-        response_plot(args.ac, args.out / "zt_response.png")
-        eye_plot(args.eye, args.out / "eye_tt.png")
-        noise_plot(args.noise, args.out / "noise_density.png")
-        step_plot(args.step, args.out / "step_response.png")
-        startup_plot(args.startup, args.out / "startup.png")
+        if args.kind == "receiver":
+            response_plot(args.ac, args.out / "zt_response.png")
+            eye_plot(args.eye, args.out / "eye_tt.png")
+            noise_plot(args.noise, args.out / "noise_density.png")
+            step_plot(args.step, args.out / "step_response.png")
+            startup_plot(args.startup, args.out / "startup.png")
+        else:
+            model_eye_plot(args.prbs15, args.out / "model_eye_prbs15.png")
+            eye_comparison_plot(args.prbs7, args.transistor, args.out / "eye_model_prbs7.png")
     except SpiceOutputError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -127,3 +127,20 @@ def read_figures(path):
                 f"is not a number")
         figures[name] = value
     return figures
+
+
+def read_named(path):
+    """Scale and named vectors of a wrdata file written with wr_vecnames set."""
+    names, data = read_columns(path)
+    if names is None:
+        raise SpiceOutputError(f"{path}: no header of vector names (set wr_vecnames)")
+    columns = data.shape[1]
+    if columns % 2 or any(not np.array_equal(data[:, 0], data[:, k])
+                          for k in range(2, columns, 2)):
+        raise SpiceOutputError(f"{path}: expected a scale column before each vector")
+    vectors = {}
+    for k in range(1, columns, 2):
+        if names[k] in vectors:
+            raise SpiceOutputError(f"{path}: vector {names[k]} written twice")
+        vectors[names[k]] = data[:, k]
+    return data[:, 0], vectors

@@ -3,8 +3,8 @@
 GUMTIA is a differential shunt-shunt transimpedance amplifier for SKY130, the
 receiver front end of a plastic-optical-fibre link. It turns the complementary
 photocurrents of a photodiode into a differential voltage with 64 dBohm of
-transimpedance and more than 300 MHz of bandwidth, and cancels up to 50 uA of
-ambient light. It uses only 1.8 V devices, res_high_po resistors and
+transimpedance and 395 MHz of bandwidth at typical conditions (259 MHz at
+the slow hot corner), and cancels up to 50 uA of ambient light. It uses only 1.8 V devices, res_high_po resistors and
 cap_mim_m3_1 capacitors, runs from 1.62 to 1.98 V and from -40 to 105 C, and
 has no logic, clock or trim.
 
@@ -37,8 +37,10 @@ the bias, the followers and the ALC blocks are simulated from their
 schematics, and the routes between cells carry estimated wire loads. Every
 figure below is from one run of `signoff run signoff/gumtia.toml` over the
 five corners of the specification (tt 1.80 V 27 C; ss 1.62 V -40 C and 105 C
-with high passives; ff 1.98 V -40 C and 105 C with low passives). No figure
-comes from a model yet, because the model is not built.
+with high passives; ff 1.98 V -40 C and 105 C with low passives). The last
+two rows judge the behavioural model against the transistors. The datasheet,
+`doc/datasheet.rst`, gives the same figures with their minimum, typical and
+maximum, the model's PRBS15 eyes and bit-error estimate, and the curves.
 
 | row | limit | worst | at | tt | source |
 |---|---|---|---|---|---|
@@ -57,6 +59,8 @@ comes from a model yet, because the model is not built.
 | start-up settling, 1 us and 100 us ramps | at most 10 us | 6.2 us | ss_cold, 1 us | 4.1 us | extracted core, `signoff run` |
 | recovery from a forced dead state | at most 10 us (own row) | 0.36 us | ss_cold | 0.18 us | extracted core, `signoff run` |
 | link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 | extracted core, `signoff run` |
+| model -3 dB bandwidth | at least 200 MHz | 256.8 MHz | ss_hot | 385.8 MHz | model, parameters from the extracted core's block benches, `signoff run` |
+| model bandwidth against the transistors' | at most 10 % | 3.9 % | ss_cold | 2.3 % | model and extracted core, `signoff run` |
 
 Each drawn cell also has its own configuration with one row on the cell
 alone, on its real next stage. The table gives them, from `signoff run` of
@@ -78,19 +82,22 @@ hold the crossings, the 100-sample mismatch run, the saturation margins and
 the wire-load sweep, and `doc/design_review.rst` the review findings with
 their runs.
 
-The transimpedance at the five corners and the eye at tt are drawn in
-`doc/zt_response.png` and `doc/eye_tt.png`, made by `make plots` through
-`signoff sim` with the core extracted.
+The curves of the datasheet (transimpedance at the five corners, noise
+density, eye, ambient step and start-up) are drawn in `doc/` by `make plots`
+through `signoff sim` with the core extracted, and the model's eyes by
+`make eyes`.
 
-The model rows (model bandwidth and its agreement with the transistors) are
-not measured, because the Verilog-A model is not built. They stand in
-`signoff/pending` with every other part not built yet, and the verdict is
-SIGNOFF OPEN.
+`make eyes` runs the behavioural model (`model/gumtia.va`, compiled by
+OpenVAF) under PRBS15 at 400 Mb/s at the five corners, with 20 uA
+peak-to-peak per input and 20 uA of ambient light on inp. Its Gaussian
+bit-error estimate, from the model's eye and its `.noise`, and the input
+amplitude for a bit-error rate of 1e-12 are in section 4.3 of the datasheet.
+It is an estimate, since ngspice has no transient noise here.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45, Magic, Netgen, KLayout and
-the SKY130 kit under `PDK_ROOT`, which this machine image provides. `signoff` is the project's
+The project needs the `signoff` command, ngspice 45, OpenVAF, Magic, Netgen,
+KLayout and the SKY130 kit under `PDK_ROOT`, which this machine image provides. `signoff` is the project's
 sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
 On a fresh machine of that image, these two commands install the Python
 packages and run the tests and the whole sign-off, as CI does:
@@ -109,7 +116,9 @@ The Makefile runs parts of it while designing.
 | `make bench BENCH=ac CORNER=tt` | one bench at one corner through `signoff sim` |
 | `make poles CORNER=tt` | the loop bench and the pole list of the main loop |
 | `make tables CORNER=tt` | the gm/ID and delay tables under `build/tables/` |
-| `make plots` | the ac and eye benches and the two PNG curves in `doc/` |
+| `make model` | `build/gumtia.osdi` from `model/gumtia.va` through OpenVAF |
+| `make plots` | the ac, noise, eye, step and start-up benches and their PNG curves in `doc/` |
+| `make eyes` | the model's PRBS15 eyes, bit-error estimate and sensitivity at the five corners, its PRBS7 eye against the transistors', and their two PNG curves |
 | `make layout` | the GDS of the drawn core under `build/gds/` |
 | `make picture` | `doc/core_layout.png` from the built GDS, through KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | every row at the five corners and the four crossings, `crossings/gumtia_crossings.toml` |
@@ -122,7 +131,7 @@ The Makefile runs parts of it while designing.
 HOME: the tests about 41 s, the layout a second, the receiver's sign-off about
 185 s (most of it the link bench's 60 us power-up transient and the ten
 mismatch samples of the step bench at each corner) and the three drawn cells'
-sign-offs about 5 s each. `make plots` needs matplotlib
+sign-offs about 5 s each. `make plots` and `make eyes` need matplotlib
 (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
@@ -133,7 +142,8 @@ sign-offs about 5 s each. `make plots` needs matplotlib
 | `layout/` | the gdstk script of the drawn core, its device functions and the picture script |
 | `crossings/` | the configuration that adds the crossings of the ranges to the corners |
 | `benches/` | the ngspice decks, the eye and link scripts and the PRBS7 stimulus |
-| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers |
+| `model/` | the Verilog-A behavioural model |
+| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers, the model bench and its fit, the eye estimates, the curves |
 | `signoff/` | the receiver's configuration, one for each drawn cell, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their input cases and the planted faults |
-| `doc/` | design notes, the plan review table and the device tables |
+| `doc/` | the datasheet, design notes, the plan review table, the device tables and the curves |
