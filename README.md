@@ -72,6 +72,10 @@ each.
 | gumtia_ftd | 49.5 x 24.2 um, 1196 um2 | o2 pole at least 4.5 GHz | 4.42 GHz at ss_cold, extracted (pending, tool row) |
 | gumtia_fbnet | 33.0 x 59.3 um, 1956 um2 | phantom zero 400 to 1000 MHz | 0.61 GHz at tt, extracted |
 
+The receiver's sign-off ends SIGNOFF PASS, as do those of gumtia_stage1 and
+gumtia_fbnet. That of gumtia_ftd ends SIGNOFF OPEN on its o2 pole row, a
+`tool:` row of `signoff/pending`.
+
 The core covers 11,529 um2 and is drawn in `doc/core_layout.png`, made by
 `make picture` from the built GDS. The stretch rows are missed (258.9 MHz at
 ss_hot and 117.6 nA at ff_hot) and gate nothing. `make crossings` runs every
@@ -127,11 +131,12 @@ The Makefile runs parts of it while designing.
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` took 240 s of wall time on 8 cores in a clean clone with an empty
-HOME: the tests about 41 s, the layout a second, the receiver's sign-off about
-185 s (most of it the link bench's 60 us power-up transient and the ten
-mismatch samples of the step bench at each corner) and the three drawn cells'
-sign-offs about 5 s each. `make plots` and `make eyes` need matplotlib
+`.ci/run` took 248 s of wall time on 8 cores in a clean clone with an empty
+HOME: the tests about 43 s, the layout and the model a second each, the
+receiver's sign-off about 190 s (most of it the link bench's 60 us power-up
+transient and the ten mismatch samples of the step bench at each corner, the
+model bench about 10 s a corner and the two planted faults 14 s) and the
+three drawn cells' sign-offs about 5 s each. `make plots` and `make eyes` need matplotlib
 (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
