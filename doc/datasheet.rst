@@ -63,10 +63,10 @@ Condition                        Min     Typ     Max     Unit
 ===============================  ======  ======  ======  ======
 Supply vdd                       1.62    1.80    1.98    V
 Junction temperature             -40     27      105     C
-Photodiode capacitance, each     .       0.3     .       pF
-Load on each output              .       100     .       fF
-Signal current, each input       .       20      .       uA pp
-Ambient current, either input    0       .       50      uA
+Photodiode capacitance, each             0.3             pF
+Load on each output                      100             fF
+Signal current, each input               20              uA pp
+Ambient current, either input    0               50      uA
 ===============================  ======  ======  ======  ======
 
 The five corners of the sign-off are tt (1.80 V, 27 C), ss_cold (1.62 V,
@@ -92,16 +92,16 @@ Parameter                                 Min        Typ (tt)   Max        Unit 
 ========================================  =========  =========  =========  ======  ===========================
 Transimpedance at 1 MHz                   62.48      64.16      65.55      dBohm   extracted, ac
 -3 dB bandwidth                           258.9      395.0      496.4      MHz     extracted, ac
-Peaking                                   .          0.35       0.44       dB      extracted, ac
+Peaking                                   0.00       0.35       0.44       dB      extracted, ac
 Main loop phase margin                    55.3       58.6       66.5       deg     extracted, loop
 Input noise current, 1 to 200 MHz         76.7       92.9       117.6      nA rms  extracted, noise
 Eye opening, PRBS7 at 400 Mb/s            94.8       95.7       99.7       %       extracted, eye
-Offset 20 us after a 50 uA step           .          1.90       2.13       mV      extracted, dcstep, 10 samples
+Offset 20 us after a 50 uA step                      1.90       2.13       mV      extracted, dcstep, 10 samples
 ALC loop phase margin                     71.4       71.9       73.5       deg     extracted, alcloop
 o1 common-mode loop phase margin          69.7       74.6       79.4       deg     extracted, cmfb
 Input common-mode loop phase margin       82.7       87.2       92.6       deg     extracted, cmfb
 Integrator phase margin                   77.3       81.2       83.6       deg     schematic, integ
-Supply power                              .          6.85       .          mW      extracted, power, tt only
+Supply power                                         6.85                  mW      extracted, power, tt only
 Start-up settling, 1 us supply ramp       2.40       4.07       6.24       us      extracted, startup
 Recovery from a forced dead state         0.09       0.18       0.36       us      extracted, collapse
 Bit errors, power-up with 20 uA ambient   0          0          0          bits    extracted, link, 254 bits

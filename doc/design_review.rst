@@ -96,7 +96,7 @@ DR12  serious    about 25 fF a node of routing    wire estimates from the       
 DR13  serious    48.5 deg at ss, 1.62 V, -40 C,   windows on vicm, vcm1 and the    ``make crossings``              50.1 deg at that crossing;
                  low passives; start-up windows   fb common mode; margin as in                                     start-up and collapse give a
                  fixed in volts                   DR12                                                             figure at all four crossings;
-                                                                                                                   one crossing misses two rows,
+                                                                                                                   one crossing misses three rows,
                                                                                                                    listed in ``signoff/pending``
 DR14  serious    stage-1 tail 13 mV over Vdsat    PMOS unit at 2.5 uA/um and a     ``make margins``, the           tail 114 mV over Vdsat at
                  at ss_cold                       vicm margin of 1.25 Vsg of the   saturation-margin table          ss_cold with 50 uA of ambient

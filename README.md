@@ -80,8 +80,8 @@ The core covers 11,529 um2 and is drawn in `doc/core_layout.png`, made by
 `make picture` from the built GDS. The stretch rows are missed (258.9 MHz at
 ss_hot and 117.6 nA at ff_hot) and gate nothing. `make crossings` runs every
 row at the four crossings of the ranges as well; one crossing (ff, 1.62 V,
-105 C with high passives) misses the bandwidth and noise rows, and stands in
-`signoff/pending` with its figures. The design notes (`doc/design_notes.rst`)
+105 C with high passives) misses the bandwidth, model bandwidth and noise
+rows, and stands in `signoff/pending` with its figures. The design notes (`doc/design_notes.rst`)
 hold the crossings, the 100-sample mismatch run, the saturation margins and
 the wire-load sweep, and `doc/design_review.rst` the review findings with
 their runs.
