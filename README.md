@@ -131,7 +131,7 @@ The Makefile runs parts of it while designing.
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` took 248 s of wall time on 8 cores in a clean clone with an empty
+`.ci/run` took 255 s of wall time on 8 cores in a clean clone with an empty
 HOME: the tests about 43 s, the layout and the model a second each, the
 receiver's sign-off about 190 s (most of it the link bench's 60 us power-up
 transient and the ten mismatch samples of the step bench at each corner, the
