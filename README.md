@@ -136,8 +136,8 @@ HOME: the tests about 49 s, the layout and the model a second each, the
 receiver's sign-off about 190 s (most of it the link bench's 60 us power-up
 transient and the ten mismatch samples of the step bench at each corner, the
 model bench about 10 s a corner and the two planted faults 13 s) and the
-three drawn cells' sign-offs about 5 s each. `make plots` and `make eyes` need matplotlib
-(`python3 -m pip install matplotlib`), which CI does not use.
+three drawn cells' sign-offs about 5 s each. `make plots` and `make eyes`
+need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
 
