@@ -10,8 +10,9 @@ xamp    vdd      vss      sump     sumn     vint     vbn      vbp      gumtia_in
 * ------------------------------------------------------------------------------
 * Resistor and capacitor of one side
 * ------------------------------------------------------------------------------
-* 250 kohm and 4.2 pF in four plates of 22.5 um, RC = 1.05 us. Both sinks act on the differential output,
-* so the loop gain is 2 Zt Gm / (s R C), crossing over near 50 kHz at tt.
+* 250 kohm and 4.2 pF in four plates of 22.5 um, RC = 1.05 us. Both sinks act
+* on the differential output, so the loop gain is 2 Zt Gm / (s R C), crossing
+* over near 50 kHz at tt.
 .subckt gumtia_integ_side input summing plate vss
 xr      input    summing  vss      sky130_fd_pr__res_high_po w=0.35 l=250
 xc1     summing  plate             sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5

@@ -233,7 +233,8 @@ see 1.15, 1.29 and 1.02 V of reverse bias there.
 
 Ambient light raises the mean current of an input. The ambient-light loop
 takes up to 50 uA on either input, settles within about 8 us of a step at tt
-and leaves an offset of at most 2.13 mV at the outputs. Its crossover lies
+(read from the step curve of section 5) and leaves an offset of at most
+2.13 mV at the outputs 20 us after it. Its crossover lies
 between 44 and 77 kHz over the corners (alcloop bench), so patterns with
 long runs of equal bits, such as PRBS15, pass with little baseline wander
 (section 4.3).

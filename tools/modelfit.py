@@ -205,6 +205,8 @@ def alc_range(gm, current, swing=ALC_SWING):
     if current <= 0 or gm <= 0:
         raise ModelFitError(f"ALC: gm {gm:.3g} S and current {current:.3g} A "
                             f"at {swing} V, expected positive")
+    # A pair still linear at the swing shows no limit. Ten times its current
+    # there keeps tanh within 0.3 % of a line over the swing.
     if current >= 0.999 * linear:
         return 10 * current
     low, high = current, 1e3 * current
