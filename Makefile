@@ -68,7 +68,9 @@ picture: layout
 # ------------------------------------------------------------------------------
 # Runs outside CI
 # ------------------------------------------------------------------------------
-CROSSINGS := ss_cold_low_passives ff_hot_1v62_low_passives ff_hot_1v62_high_passives ff_cold_1v62_high_passives
+CROSSINGS := ss_cold_1v62_low ss_hot_1v62_low ss_cold_1v98_low ss_cold_1v98_high ss_hot_1v98_low \
+             ss_hot_1v98_high ff_cold_1v62_low ff_cold_1v62_high ff_hot_1v62_low ff_hot_1v62_high \
+             ff_cold_1v98_high ff_hot_1v98_high
 CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
 
 # Every row at the five corners and the four crossings
