@@ -73,7 +73,7 @@ CROSSINGS := ss_cold_1v62_low ss_hot_1v62_low ss_cold_1v98_low ss_cold_1v98_high
              ff_cold_1v98_high ff_hot_1v98_high
 CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
 
-# Every row at the five corners and the four crossings
+# Every row at the five corners and the twelve crossings
 crossings: layout model
 	signoff run crossings/gumtia_crossings.toml --only spec -j $(JOBS) --out build/crossings
 
