@@ -3,10 +3,30 @@
 * ==============================================================================
 .subckt gumtia_outbuf vdd vss o2p o2n outp outn vbn
 
-* 0.36 mA at gm/ID 12, gm 4.4 mS, output pole near 6 GHz with 100 fF
-xfp     vdd   o2p   outp  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03 as=4.06 pd=14.58 ps=29.16
-xfn     vdd   o2n   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03 as=4.06 pd=14.58 ps=29.16
-* 0.36 mA at 5 uA/um, long since their noise reaches the outputs unreduced by the loop
-xsp     outp  vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=70    l=2     nf=4   ad=10.15 as=15.22 pd=71.16 ps=106.7
-xsn     outn  vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=70    l=2     nf=4   ad=10.15 as=15.22 pd=71.16 ps=106.7
+* ------------------------------------------------------------------------------
+* Followers
+* ------------------------------------------------------------------------------
+* 0.18 mA at gm/ID 19, gm 3.5 mS, output pole near 4 GHz with 100 fF and the
+* load resistor. Wide for the low Vgs that gives the sinks their room.
+xfp     vdd   o2p   outp  vss  sky130_fd_pr__nfet_01v8_lvt w=28    l=0.15  nf=4   ad=4.06  as=6.09   pd=30.16  ps=45.24
+xfn     vdd   o2n   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=28    l=0.15  nf=4   ad=4.06  as=6.09   pd=30.16  ps=45.24
+
+* ------------------------------------------------------------------------------
+* Sinks
+* ------------------------------------------------------------------------------
+* 0.18 mA from vbn through 590 ohm. The 0.11 V drop gives gm R = 1.3 and
+* halves the sinks' noise current, which reaches the outputs outside the loop.
+xsp     outp  vbn   degp  vss  sky130_fd_pr__nfet_01v8     w=120   l=2     nf=8   ad=17.4  as=19.575 pd=124.64 ps=140.22
+xsn     outn  vbn   degn  vss  sky130_fd_pr__nfet_01v8     w=120   l=2     nf=8   ad=17.4  as=19.575 pd=124.64 ps=140.22
+xrp     degp  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
+xrn     degn  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
+
+* ------------------------------------------------------------------------------
+* Output load
+* ------------------------------------------------------------------------------
+* 2.2 kohm across the outputs holds the follower gain near 0.7, so that R_F
+* is a quarter larger for the same Zt and the loop's noise falls with it. It
+* carries no DC current, and gm R of the followers holds over corners since
+* the bias is constant-gm on res_high_po.
+xrl     outp  outn  vss   sky130_fd_pr__res_high_po w=1 l=5.7
 .ends gumtia_outbuf

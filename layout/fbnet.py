@@ -9,12 +9,12 @@ NAME = "gumtia_fbnet"
 # Sizes
 # ------------------------------------------------------------------------------
 RES_W       = 2.85
-RES_L       = 21.7
+RES_L       = 27.7
 RES_PITCH   = 3.50
 RES_ORDER   = "PNNPPNNP"
 STRIP       = 2.00
 
-CAP_W       = 9.80
+CAP_W       = 8.20
 CAP_GAP     = 4.00
 CROSS       = 1.00
 TAB_Y       = 1.00
