@@ -31,10 +31,14 @@ xcb     o1p   vbc   foldb vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2 
 * 4.9 kohm, 0.45 V drop at 92 uA, A1 = gm1 R1 about 18 with the averager
 xra     vdd   o1n   vss   sky130_fd_pr__res_high_po w=1 l=14
 xrb     vdd   o1p   vss   sky130_fd_pr__res_high_po w=1 l=14
-* 1.05 pF across o1 sets the dominant pole and holds the loop crossover low
-* enough for 58 degrees at ss_cold, split in two for balance
-xco1    o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xco2    o1n   o1p   sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+* 0.94 pF across o1 sets the dominant pole, split in two for balance. Each
+* half has 234 ohm in series, a zero near 1.4 GHz whose lead at the crossover
+* pays for the small C_F. The resistor sits on the top plate, so that the
+* bottom plate's stray capacitance stays on o1.
+xrz1    o1p   za    vss   sky130_fd_pr__res_high_po w=2.85 l=0.8
+xco1    za    o1n   sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+xrz2    o1n   zb    vss   sky130_fd_pr__res_high_po w=2.85 l=0.8
+xco2    zb    o1p   sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 
 * ------------------------------------------------------------------------------
 * o1 averager

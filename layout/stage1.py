@@ -23,7 +23,8 @@ SIZES = {
     "cm_diode": ("nfet_01v8",     1.8,   1,     1),
     "load":     ("res_high_po",   1,     14,    1),
     "averager": ("res_high_po",   0.5,   17,    5),
-    "o1_cap":   ("cap_mim_m3_1",  16.2,  16.2,  2),
+    "o1_cap":   ("cap_mim_m3_1",  15.3,  15.3,  2),
+    "o1_zero":  ("res_high_po",   2.85,  0.8,   2),
     "cm_cap":   ("cap_mim_m3_1",  22.5,  22.5,  4),
 }
 
@@ -61,7 +62,8 @@ RES_GAP      = 1.00
 RES_PITCH    = 1.50
 
 O1_CAP_X     = 24.00
-O1_CAP_GAP   = 2.40
+O1_CAP_GAP   = 6.00
+ZERO_Y       = -6.00
 CM_CAP_X     = 24.00
 CM_CAP_GAP   = 2.00
 CAP_SPACE    = 1.60
@@ -347,7 +349,7 @@ def fold_half(cell):
     o1_y = cascode["drain"][1] - 0.4
     _, side, _, count = SIZES["o1_cap"]
     pitch = side + O1_CAP_GAP
-    o1_end = O1_CAP_X + (count - 1) * pitch + side / 2 + 3.0
+    o1_end = O1_CAP_X + (count - 1) * pitch + side + O1_CAP_GAP / 2 + 1.5
     o1_row = O1_CAP_X + count * pitch
     o1 = d.rect(cell, "met2", cascode["drain"][0], o1_y, o1_end, o1_y + O1_BUS)
     bus_via(cell, cascode["drain"], "up")
@@ -412,20 +414,36 @@ def fold_half(cell):
 
 
 # ------------------------------------------------------------------------------
-# o1 capacitor, bottom plate up to its own half's bus, top plate down
+# o1 capacitor, bottom plate up to its own half's bus, top plate through its
+# zero resistor down to the other bus
 # ------------------------------------------------------------------------------
 def o1_cap(cell, o1_y):
     _, side, _, _ = SIZES["o1_cap"]
+    _, w, length, _ = SIZES["o1_zero"]
     x, y = O1_CAP_X, -side / 2
     middle = x + side / 2
-    patch = (middle + 2.0 - PATCH / 2, y + d.CAPM_VIA3,
-             middle + 2.0 + PATCH / 2, y + d.CAPM_VIA3 + PATCH)
+
+    # Resistor in the gap to the right, its top head level with the patch
+    res_x = x + side + (O1_CAP_GAP - w) / 2
+    zero = d.res_high_po(cell, w, length, res_x, ZERO_Y)
+    top_pad, bottom_pad = zero["top"], zero["bottom"]
+
+    # Top plate contacted at the right edge, met4 across to the resistor head
+    patch_y = d.centre(top_pad)[1]
+    patch = (x + side - d.CAPM_VIA3 - PATCH, patch_y - PATCH / 2,
+             x + side - d.CAPM_VIA3, patch_y + PATCH / 2)
     cap = d.mim(cell, side, side, x, y, patch)
+    stack = d.via_stack(cell, "met1", "met4", top_pad)
+    d.rect(cell, "met4", patch[0], patch[1], stack["met4"][2], patch[3])
+
+    # Bottom plate up to its own bus
     plate = cap["bottom"]
     tab = d.rect(cell, "met3", middle - 3.0, plate[3] - 0.5, middle - 1.0, o1_y + O1_BUS)
     d.via(cell, "met2", "met3", (tab[0] + 0.2, o1_y + 0.2, tab[2] - 0.2, o1_y + O1_BUS - 0.2))
-    stub = d.rect(cell, "met4", patch[0], -o1_y - O1_BUS, patch[2], cap["top"][3])
-    d.via_stack(cell, "met2", "met4", (stub[0], -o1_y - O1_BUS + 0.2, stub[2], -o1_y - 0.2))
+
+    # Resistor foot down to the other bus
+    foot = d.via(cell, "met1", "met2", bottom_pad)["met2"]
+    d.rect(cell, "met2", foot[0], -o1_y - O1_BUS, foot[2], foot[3])
     return cap
 
 
