@@ -2,11 +2,14 @@
 # link.py  Bit errors of the receiver under PRBS7
 # ==============================================================================
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from eye import (LENGTH, STEPS, EyeError, arguments, centre, load, offsets,
-                 sample, statistics, symbols, waveform_path)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.eye import (STEPS, EyeError, arguments, centre, load,  # noqa: E402
+                       offsets, sample, statistics, symbols, waveform_path)
+from tools.prbs import LENGTH  # noqa: E402
 
 MARGIN = 1e-3
 

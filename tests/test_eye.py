@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_eye.py  Eye opening from synthetic and ngspice records
 # ==============================================================================
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -201,6 +202,22 @@ def test_waveform_from_signoff_folder(tmp_path):
                             env={"PATH": "/usr/bin:/usr/local/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert "opening_pct = " in result.stdout
+
+
+def test_scripts_run_from_the_project_root(tmp_path):
+    path = write(tmp_path, *waveform(levels()))
+    for script in ("eye.py", "link.py"):
+        command = [sys.executable, f"benches/{script}", "--period", str(PERIOD),
+                   "--start", str(START), "--bits", str(BITS), str(path)]
+        result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT,
+                                env={"PATH": "/usr/bin:/usr/local/bin"})
+        assert result.returncode == 0, result.stderr
+
+
+def test_tools_import_nothing_from_benches():
+    found = [path.name for path in sorted((ROOT / "tools").glob("*.py"))
+             if re.search(r"^\s*(from|import)\s+benches\b", path.read_text(), re.M)]
+    assert found == []
 
 
 # ------------------------------------------------------------------------------

@@ -12,8 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.eye import (WARMUP, EyeError, centre, check_reach, load,  # noqa: E402
-                         measure, offsets, sample, statistics, symbols)
+from tools.eye import (WARMUP, EyeError, centre, check_reach, load,  # noqa: E402
+                      measure, offsets, sample, statistics, symbols)
 from tools.model import ModelError, simulate  # noqa: E402
 from tools.prbs import AMPLITUDE, BIAS, LENGTH, PERIOD, prbs15, write  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
