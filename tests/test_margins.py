@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.margins import (Device, MarginError, NetlistError, Row, block_minima,
+from tools.margins import (DIODES, Device, MarginError, NetlistError, Row, block_minima,
                            corner_table, deck, flatten, format_figures,
                            format_result, main, read_result, read_subcircuits,
                            read_values, split_devices)
@@ -49,8 +49,29 @@ def write(folder, text):
     return path
 
 
-def row(path, margin_mv):
-    return Row(Device(path, "nfet_01v8", ()), 0.5 + margin_mv / 1e3, 0.5, 0.8, 0.5, 1e-5)
+def row(path, margin_mv, diode=False):
+    nets = ("d", "d" if diode else "g", "0", "0")
+    return Row(Device(path, "nfet_01v8", nets), 0.5 + margin_mv / 1e3, 0.5, 0.8, 0.5, 1e-5)
+
+
+def tables(text):
+    """Lines of the corner table and of the diodes' table below it."""
+    saturated, _, diodes = text.partition(f"\n\n{DIODES}\n\n")
+    return saturated.splitlines(), diodes.splitlines()
+
+
+def run_case(tmp_path, monkeypatch, top, netlist, corner="tt"):
+    """margins.py on a small case at tt with the kit. Returns (code, output)."""
+    assert KIT.is_file(), f"no SKY130 kit at {KIT}"
+    assert shutil.which("ngspice"), "no ngspice"
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd=1.8\n")
+    code = main(["--top", str(CASES / top), "--wires", str(CASES / "margins_wires.sp"),
+                 "--header", str(header), "--netlist", str(CASES / netlist),
+                 "--dir", str(tmp_path), "--corner", corner])
+    return code
 
 
 # ------------------------------------------------------------------------------
@@ -84,6 +105,12 @@ def test_drain_on_source_is_skipped():
     active, skipped = split_devices(small_devices())
     assert [device.path for device in skipped] == ["xdut.xopen.xamp.xcap"]
     assert len(active) == 6
+
+
+def test_gate_on_drain_is_a_diode():
+    diodes = [device.path for device in small_devices() if device.diode]
+    assert diodes == ["xdut.xopen.xbias.xdiode", "xdut.xopen.xamp.xpair.xla",
+                      "xdut.xopen.xamp.xpair.xlb"]
 
 
 def test_top_includes_are_dropped():
@@ -171,6 +198,59 @@ def test_figures_and_table_in_either_order(tmp_path, order):
     assert table[4].split() == ["ftd", "80", "mV", "xcore.xm1", "no", "devices"]
 
 
+@pytest.mark.parametrize("order", [[30.0, 200.0], [200.0, 30.0]])
+def test_diode_is_no_block_minimum(tmp_path, order):
+    rows = [row("xdut.xopen.xamp.xdiode", 5.0, diode=True),
+            row("xdut.xopen.xamp.xa", order[0]), row("xdut.xopen.xamp.xb", order[1]),
+            row("xdut.xopen.xamp.xother", 60.0, diode=True)]
+    least = "xa" if order[0] < order[1] else "xb"
+    margin, found = block_minima(rows)["amp"]
+    assert margin == pytest.approx(30.0) and found.device.local == least
+    margin, found = block_minima(rows, diodes=True)["amp"]
+    assert margin == pytest.approx(5.0) and found.device.local == "xdiode"
+    assert format_figures(rows).splitlines() == ["min_margin_mv = 30.0",
+                                                 "amp_min_margin_mv = 30.0",
+                                                 "amp_diode_min_margin_mv = 5.0"]
+    path = tmp_path / "tt.txt"
+    path.write_text(format_result("tt", rows, []))
+    result = read_result(path)
+    assert sorted(result.devices["amp"]) == [("xa", order[0]), ("xb", order[1])]
+    assert sorted(result.diodes["amp"]) == [("xdiode", 5.0), ("xother", 60.0)]
+    assert result.blocks == ["amp"]
+    saturated, diodes = tables(corner_table([result]))
+    assert saturated[3].split() == ["amp", "30", "mV", least]
+    assert diodes[3].split() == ["amp", "5", "mV", "xdiode"]
+
+
+def test_block_of_diodes_only(tmp_path):
+    rows = [row("xdut.xopen.xbias.xdiode", 5.0, diode=True), row("xdut.xopen.xamp.xa", 40.0)]
+    assert format_figures(rows).splitlines() == ["min_margin_mv = 40.0",
+                                                 "amp_min_margin_mv = 40.0",
+                                                 "bias_diode_min_margin_mv = 5.0"]
+    path = tmp_path / "tt.txt"
+    path.write_text(format_result("tt", rows, []))
+    saturated, diodes = tables(corner_table([read_result(path)]))
+    assert saturated[3].split() == ["bias", "diodes", "only"]
+    assert saturated[4].split() == ["amp", "40", "mV", "xa"]
+    assert diodes[3].split() == ["bias", "5", "mV", "xdiode"]
+    assert len(diodes) == 5
+
+
+def test_table_refuses_a_result_without_its_diodes(tmp_path):
+    rows = [row("xdut.xopen.xamp.xdiode", 5.0, diode=True), row("xdut.xopen.xamp.xa", 40.0)]
+    text = format_result("tt", rows, [])
+    path = tmp_path / "tt.txt"
+    path.write_text(text.replace(DIODES + "\n", ""))
+    with pytest.raises(MarginError, match="no table of diode-connected devices"):
+        read_result(path)
+    path.write_text(text.replace("devices 2", "devices 3"))
+    with pytest.raises(MarginError, match="2 devices listed, the count line says 3"):
+        read_result(path)
+    path.write_text(text.replace("diodes  1", "diodes  0"))
+    with pytest.raises(MarginError, match="1 diodes listed"):
+        read_result(path)
+
+
 def test_table_refuses_a_broken_row(tmp_path):
     path = tmp_path / "tt.txt"
     text = format_result("tt", [row("xdut.xopen.xbias.xa", 5.0)], [])
@@ -185,23 +265,38 @@ def test_table_refuses_a_broken_row(tmp_path):
 @pytest.mark.skipif(not KIT.is_file() or not shutil.which("ngspice"),
                     reason="needs ngspice and the sky130 kit")
 def test_small_receiver_at_tt(tmp_path, monkeypatch, capsys):
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {KIT} tt\n.temp 27\n.param vdd=1.8\n")
-    code = main(["--top", str(CASES / "margins_top.sp"), "--wires", str(CASES / "margins_wires.sp"),
-                 "--header", str(header), "--netlist", str(CASES / "margins_cells.sp"),
-                 "--dir", str(tmp_path), "--corner", "tt"])
+    code = run_case(tmp_path, monkeypatch, "margins_top.sp", "margins_cells.sp")
     output = capsys.readouterr()
     assert code == 0, output.err
     figures = dict(line.split(" = ") for line in output.out.splitlines())
-    assert set(figures) == {"min_margin_mv", "bias_min_margin_mv", "amp_min_margin_mv"}
-    assert float(figures["bias_min_margin_mv"]) > 100
-    corner, found = read_result(tmp_path / "margins.txt")
-    assert corner == "tt"
-    assert sorted(local for local, _ in found["amp"]) == ["xpair.xa", "xpair.xb", "xpair.xla",
-                                                          "xpair.xlb", "xtail"]
+    assert set(figures) == {"min_margin_mv", "amp_min_margin_mv",
+                            "bias_diode_min_margin_mv", "amp_diode_min_margin_mv"}
+    assert float(figures["bias_diode_min_margin_mv"]) > 100
+    result = read_result(tmp_path / "margins.txt")
+    assert result.corner == "tt"
+    assert sorted(local for local, _ in result.devices["amp"]) == ["xpair.xa", "xpair.xb",
+                                                                   "xtail"]
+    assert sorted(local for local, _ in result.diodes["amp"]) == ["xpair.xla", "xpair.xlb"]
+    assert [local for local, _ in result.diodes["bias"]] == ["xdiode"]
     assert "xdut.xopen.xamp.xcap" in (tmp_path / "margins.txt").read_text()
+
+
+def test_mirror_diode_with_least_margin_at_tt(tmp_path, monkeypatch, capsys):
+    code = run_case(tmp_path, monkeypatch, "margins_diode_top.sp", "margins_diode_cells.sp")
+    output = capsys.readouterr()
+    assert code == 0, output.err
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in output.out.splitlines())}
+    assert set(figures) == {"min_margin_mv", "mirror_min_margin_mv",
+                            "mirror_diode_min_margin_mv"}
+    assert 200 < figures["mirror_diode_min_margin_mv"] < 800
+    assert figures["mirror_min_margin_mv"] > figures["mirror_diode_min_margin_mv"] + 500
+    result = read_result(tmp_path / "margins.txt")
+    assert [local for local, _ in result.devices["mirror"]] == ["xcopy"]
+    assert [local for local, _ in result.diodes["mirror"]] == ["xref"]
+    saturated, diodes = tables(corner_table([result]))
+    assert saturated[3].split()[0::3] == ["mirror", "xcopy"]
+    assert diodes[3].split()[0::3] == ["mirror", "xref"]
 
 
 @pytest.mark.skipif(not shutil.which("ngspice"), reason="needs ngspice")

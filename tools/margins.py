@@ -8,6 +8,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import ngspice  # noqa: E402
@@ -30,6 +31,7 @@ LOG        = "margins.log"
 COLUMNS    = ["block", "instance", "type", "vds_v", "vdsat_v", "margin_mv",
               "id_ua", "vgs_v", "vth_v"]
 SKIPPED    = "skipped, drain and source on one net"
+DIODES     = "diode-connected, gate on drain"
 
 # Start-up devices that work in triode by design; listed, but no block minimum
 TRIODE     = {("bias", "xpull1"), ("bias", "xpull2"), ("bias", "xdetect")}
@@ -83,6 +85,10 @@ class Device:
     @property
     def shorted(self):
         return self.nets[0] == self.nets[2]
+
+    @property
+    def diode(self):
+        return len(self.nets) == 4 and self.nets[0] == self.nets[1] and not self.shorted
 
 
 @dataclass
@@ -305,31 +311,48 @@ def blocks(rows):
     return list(dict.fromkeys(row.device.block for row in rows))
 
 
-def block_minima(rows):
-    """{block: (margin in mV, row)} of the least margin of each block."""
+def block_minima(rows, diodes=False):
+    """{block: (margin in mV, row)} of the least margin of each block.
+
+    Diode-connected devices cannot leave saturation, so they are left out,
+    or taken alone with diodes=True. A block with none of the kind asked
+    has no entry.
+    """
     minima = {}
     for block in blocks(rows):
         pairs = [(row, row.margin_mv) for row in rows if row.device.block == block
+                 and row.device.diode == diodes
                  and (block, row.device.local) not in TRIODE]
-        margin, row = worst(pairs, "min")
-        minima[block] = (margin, row)
+        if pairs:
+            margin, row = worst(pairs, "min")
+            minima[block] = (margin, row)
     return minima
 
 
-def format_result(corner, rows, skipped):
+def device_table(rows, widths=None):
     cells = [[row.device.block, row.device.path, row.device.kind,
               f"{row.vds:.4f}", f"{row.vdsat:.4f}", f"{row.margin_mv:.1f}",
               f"{row.current * 1e6:.4g}", f"{row.vgs:.4f}", f"{row.vth:.4f}"]
              for row in sorted(rows, key=lambda row: row.margin_mv)]
-    widths = [max(len(text) for text in column)
-              for column in zip(COLUMNS, *cells)]
+    widths = widths or [max(len(text) for text in column)
+                        for column in zip(COLUMNS, *cells)]
+    lines = ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+             for line in [COLUMNS, *cells]]
+    return lines, widths
+
+
+def format_result(corner, rows, skipped):
+    saturated = [row for row in rows if not row.device.diode]
+    diodes = [row for row in rows if row.device.diode]
+    _, widths = device_table(rows)
     lines = [f"corner  {corner}",
              f"blocks  {' '.join(blocks(rows))}",
              f"devices {len(rows)}",
+             f"diodes  {len(diodes)}",
              ""]
-    for line in [COLUMNS, *cells]:
-        lines.append("  ".join(text.ljust(width)
-                               for text, width in zip(line, widths)).rstrip())
+    lines += device_table(saturated, widths)[0]
+    lines += ["", DIODES]
+    lines += device_table(diodes, widths)[0]
     lines += ["", SKIPPED]
     for device in skipped:
         lines.append("  ".join([device.block.ljust(widths[0]),
@@ -339,10 +362,14 @@ def format_result(corner, rows, skipped):
 
 def format_figures(rows):
     minima = block_minima(rows)
+    if not minima:
+        raise MarginError("no device that can leave saturation")
     overall, _ = worst([(block, margin) for block, (margin, _) in minima.items()], "min")
     lines = [f"min_margin_mv = {overall:.1f}"]
     lines += [f"{block}_min_margin_mv = {margin:.1f}"
               for block, (margin, _) in minima.items()]
+    lines += [f"{block}_diode_min_margin_mv = {margin:.1f}"
+              for block, (margin, _) in block_minima(rows, diodes=True).items()]
     return "\n".join(lines)
 
 
@@ -366,21 +393,17 @@ def measure(top, wires, header, netlist, folder, corner):
 # ------------------------------------------------------------------------------
 # Corner table
 # ------------------------------------------------------------------------------
-def read_result(path):
-    """(corner, {block: [(local path, margin in mV)]}) of a margins.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    corner = next((line.split()[1] for line in lines
-                   if line.startswith("corner") and len(line.split()) == 2), None)
-    if corner is None:
-        raise MarginError(f"{path}: no corner line")
-    try:
-        start = next(number for number, line in enumerate(lines)
-                     if line.split()[:2] == COLUMNS[:2])
-    except StopIteration:
-        raise MarginError(f"{path}: no header of columns") from None
+class Result(NamedTuple):
+    corner:  str
+    blocks:  list
+    devices: dict
+    diodes:  dict
+
+
+def read_devices(path, lines, start):
+    """{block: [(local path, margin in mV)]} of the table whose header is at START."""
+    if start >= len(lines) or lines[start].split()[:2] != COLUMNS[:2]:
+        raise MarginError(f"{path}: line {start + 1}: no header of columns")
     found = {}
     for number, line in enumerate(lines[start + 1:], start + 2):
         if not line.strip():
@@ -396,28 +419,59 @@ def read_result(path):
                               f"'{words[5]}' is not a number") from None
         device = Device(words[1], words[2], ())
         found.setdefault(words[0], []).append((device.local, margin))
-    if not found:
+    return found
+
+
+def count(path, lines, name):
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] == name:
+            try:
+                return int(words[1])
+            except ValueError:
+                break
+    raise MarginError(f"{path}: no {name} count")
+
+
+def read_result(path):
+    """Corner, devices that can leave saturation and diodes of a margins.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    corner = next((line.split()[1] for line in lines
+                   if line.startswith("corner") and len(line.split()) == 2), None)
+    if corner is None:
+        raise MarginError(f"{path}: no corner line")
+    try:
+        start = next(number for number, line in enumerate(lines)
+                     if line.split()[:2] == COLUMNS[:2])
+    except StopIteration:
+        raise MarginError(f"{path}: no header of columns") from None
+    if DIODES not in lines:
+        raise MarginError(f"{path}: no table of diode-connected devices")
+    found = read_devices(path, lines, start)
+    diodes = read_devices(path, lines, lines.index(DIODES) + 1)
+    listed = sum(map(len, found.values())) + sum(map(len, diodes.values()))
+    if listed == 0:
         raise MarginError(f"{path}: no devices")
+    if listed != count(path, lines, "devices"):
+        raise MarginError(f"{path}: {listed} devices listed, the count line "
+                          f"says {count(path, lines, 'devices')}")
+    if sum(map(len, diodes.values())) != count(path, lines, "diodes"):
+        raise MarginError(f"{path}: {sum(map(len, diodes.values()))} diodes "
+                          f"listed, the count line says {count(path, lines, 'diodes')}")
     order = next((line.split()[1:] for line in lines if line.startswith("blocks")), [])
-    order = [block for block in order if block in found] + [block for block in found if block not in order]
-    return corner, {block: found[block] for block in order}
+    order = [block for block in order if block in found or block in diodes]
+    order += [block for block in dict.fromkeys((*found, *diodes)) if block not in order]
+
+    def ordered(table):
+        return {block: table[block] for block in order if block in table}
+
+    return Result(corner, order, ordered(found), ordered(diodes))
 
 
-def corner_table(results):
-    """RST table of the least margin of each block at each corner."""
-    corners = [corner for corner, _ in results]
-    order = list(dict.fromkeys(block for _, found in results for block in found))
-    rows = [["block", *corners]]
-    for block in order:
-        cells = [block]
-        for _, found in results:
-            if block in found:
-                margin, local = worst([(local, margin) for local, margin in found[block]
-                                       if (block, local) not in TRIODE], "min")
-                cells.append(f"{margin:.0f} mV {local}")
-            else:
-                cells.append("no devices")
-        rows.append(cells)
+def rst_table(rows):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
 
@@ -425,6 +479,43 @@ def corner_table(results):
         return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
 
     return "\n".join([rule, line(rows[0]), rule, *map(line, rows[1:]), rule])
+
+
+def least(block, devices):
+    pairs = [(local, margin) for local, margin in devices
+             if (block, local) not in TRIODE]
+    if not pairs:
+        return None
+    margin, local = worst(pairs, "min")
+    return f"{margin:.0f} mV {local}"
+
+
+def corner_table(results):
+    """RST tables of the least margin of each block at each corner.
+
+    The first table takes the devices that can leave saturation, the second
+    the diode-connected ones.
+    """
+    corners = [result.corner for result in results]
+    order = list(dict.fromkeys(block for result in results for block in result.blocks))
+    main = [["block", *corners]]
+    for block in order:
+        cells = [block]
+        for result in results:
+            text = least(block, result.devices.get(block, []))
+            if text is None:
+                text = "diodes only" if block in result.diodes else "no devices"
+            cells.append(text)
+        main.append(cells)
+    diodes = [["block", *corners]]
+    for block in order:
+        if any(block in result.diodes for result in results):
+            diodes.append([block, *(least(block, result.diodes.get(block, [])) or "no diodes"
+                                    for result in results)])
+    text = rst_table(main)
+    if len(diodes) > 1:
+        text += "\n\n" + DIODES + "\n\n" + rst_table(diodes)
+    return text
 
 
 # ------------------------------------------------------------------------------
@@ -452,10 +543,10 @@ def main(argv=None):
                               f"run under signoff")
         rows = measure(args.top, args.wires, args.header, args.netlist, args.dir,
                        args.corner)
+        print(format_figures(rows))
     except (NetlistError, MarginError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
-    print(format_figures(rows))
     return 0
 
 
