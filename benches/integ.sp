@@ -1,39 +1,39 @@
 * GUMTIA integrator amplifier phase margin
 * ==============================================================================
-* integ.sp  Integrator amplifier loop opened at its output
+* integ.sp  Integrator amplifier loop opened at its output, on the receiver
 * ==============================================================================
-.include ../cells/gumtia_integ.sp
-.include ../cells/gumtia_bias.sp
-.include ../cells/gumtia_alcgm.sp
-
-* The receiver outputs sit about 1 V below the supply
-.param vocm = {vdd - 1.0}
+.include ../cells/gumtia.sp
 
 vdd     vdd      0        {vdd}
+
+* ------------------------------------------------------------------------------
+* Receiver
+* ------------------------------------------------------------------------------
+* The whole receiver, its own ambient-light loop closed, sets the level of the
+* outputs that the integrator under test reads at this corner.
+xdut    inp      inn      outp     outn     vdd      0        gumtia
+cpdp    inp      0        0.3p
+cpdn    inn      0        0.3p
+cloadp  outp     0        100f
+cloadn  outn     0        100f
+
+* ------------------------------------------------------------------------------
+* Integrator under test and its load
+* ------------------------------------------------------------------------------
+* A copy built from the cell's two parts, so that its amplifier loop can open
+* at the amplifier's output. It has its own bias cell and loads the outputs
+* with 250 kohm more on each side.
 xbias   vdd 0 vbp vbn vbc vcm1 vicm vref                           gumtia_bias
-
-* ------------------------------------------------------------------------------
-* Receiver outputs, integrator and load
-* ------------------------------------------------------------------------------
-* Output followers
-vop     outpd    0        {vocm}
-von     outnd    0        {vocm}
-rop     outpd    outp     200
-ron     outnd    outn     200
-cop     outp     0        100f
-con     outn     0        100f
-
-* Integrator
 xsidep  outp     sump     vref     0        gumtia_integ_side
 xsiden  outn     sumn     vint     0        gumtia_integ_side
 xamp    vdd      0        sump     sumn     ampout   vbn      vbp      gumtia_integ_amp
 
-* Transconductor
-vinp    inpd     0        0.75
-vinn    innd     0        0.75
-rinp    inpd     inp      1k
-rinn    innd     inn      1k
-xalcgm  vdd      0        vint     vref     inp      inn      vbp      vbn      gumtia_alcgm
+* Transconductor, its inputs held at the receiver's input level
+einp    inpd     0        inp      0        1
+einn    innd     0        inn      0        1
+rinp    inpd     inpt     1k
+rinn    innd     innt     1k
+xalcgm  vdd      0        vint     vref     inpt     innt     vbp      vbn      gumtia_alcgm
 
 * ------------------------------------------------------------------------------
 * Loop break
@@ -43,17 +43,18 @@ vprobe  vint     ampout   dc 0 ac 0
 iprobe  0        vint     dc 0 ac 0
 
 * The integrator has no DC feedback of its own. A 1e12 H inductor closes one
-* from vint, offset so that vint rests at vref as in the ambient-light loop.
-vhold   hold     0        {vocm}
-ehold   dcfeed   hold     vint     vref     1
+* from vint, offset from outn so that vint rests at vref plus the receiver's
+* output offset, as in the ambient-light loop.
+ehold   dcfeed   outn     vint     vref     1
 lhold   sumn     dcfeed   1e12
 
 .control
 set num_threads=1
-save vint vref ampout vprobe#branch
+save outp outn vint vref ampout vprobe#branch
 op
+let input_v = (v(outp) + v(outn)) / 2
 let vint_rest_mv = (v(vint) - v(vref)) * 1e3
-print vint_rest_mv
+print input_v vint_rest_mv
 alter vprobe acmag = 1
 ac dec 40 1k 1g
 let tv = -v(ampout) / v(vint)
