@@ -72,6 +72,8 @@ CROSSINGS := ss_cold_1v62_low ss_hot_1v62_low ss_cold_1v98_low ss_cold_1v98_high
              ss_hot_1v98_high ff_cold_1v62_low ff_cold_1v62_high ff_hot_1v62_low ff_hot_1v62_high \
              ff_cold_1v98_high ff_hot_1v98_high
 CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
+STEP_SAMPLES  ?= 100
+POWER_SAMPLES ?= 30
 
 # Every row at the five corners and the twelve crossings
 crossings: layout model
@@ -92,11 +94,15 @@ wiresweep:
 	  signoff sim $(CONFIG) loop --corner tt,ss_cold --at $$wire=0,15f --out build/wiresweep/$$wire -j $(JOBS) | grep '^loop' || exit 1; \
 	done
 
-# Ambient step in both directions, 100 mismatch samples. A missed row makes the
-# simulation exit non-zero, and the statistics are wanted all the same.
+# Ambient step in both directions with 100 mismatch samples at tt and ss_cold,
+# and power with 30 at tt. A missed row makes a simulation exit non-zero, and
+# the statistics are wanted all the same; a sample with no figures fails them.
 mismatch:
-	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples 100 --out build/mismatch -j $(JOBS)
-	$(PYTHON) tools/mismatch.py build/mismatch/spec/dcstep
+	rm -rf build/mismatch
+	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples $(STEP_SAMPLES) --out build/mismatch/dcstep -j $(JOBS)
+	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
+	$(PYTHON) tools/mismatch.py build/mismatch/dcstep/spec/dcstep build/mismatch/power/spec/power \
+	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES)
 
 # PRBS15 eyes, BER estimate and sensitivity of the model at the five corners.
 # Every step runs even after a failed one, so that the table shows each

@@ -1,5 +1,5 @@
 # ==============================================================================
-# mismatch.py  Statistics of the ambient step over mismatch samples
+# mismatch.py  Statistics of bench figures over mismatch samples
 # ==============================================================================
 import argparse
 import math
@@ -13,7 +13,10 @@ from tools.spice_output import SpiceOutputError, read_figures
 from tools.worst import worst
 
 SAMPLE  = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
-FIGURES = ("offset_mv", "offset_inp_mv", "offset_inn_mv", "vint_up_v", "vint_down_v")
+
+# Figures of each bench, all upper bounds, so the greatest sample is worst
+FIGURES = {"dcstep": ("offset_mv", "offset_inp_mv", "offset_inn_mv", "vint_up_v", "vint_down_v"),
+           "power":  ("mw",)}
 
 
 class MismatchError(Exception):
@@ -23,8 +26,21 @@ class MismatchError(Exception):
 # ------------------------------------------------------------------------------
 # Samples
 # ------------------------------------------------------------------------------
-def read_samples(folder):
-    """Figures of every sample run under FOLDER, as {corner: {sample: figures}}."""
+def bench_figures(folder):
+    """Figures of the bench whose runs FOLDER holds, from its name."""
+    name = Path(folder).name
+    if name not in FIGURES:
+        raise MismatchError(f"{folder}: no figures known for a bench '{name}', "
+                            f"only {', '.join(FIGURES)}")
+    return FIGURES[name]
+
+
+def read_samples(folder, figures, count=None):
+    """FIGURES of every sample run under FOLDER, as {corner: {sample: figures}}.
+
+    Each corner must hold samples 1 to its last with none missing, and COUNT
+    of them where given.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise MismatchError(f"{folder}: no such folder")
@@ -34,15 +50,23 @@ def read_samples(folder):
         if not match:
             continue
         try:
-            figures = read_figures(run / "run.log")
+            printed = read_figures(run / "run.log")
         except SpiceOutputError as error:
             raise MismatchError(str(error)) from error
-        missing = [name for name in FIGURES if name not in figures]
+        missing = [name for name in figures if name not in printed]
         if missing:
             raise MismatchError(f"{run}: no {', '.join(missing)} printed")
-        corners.setdefault(match["corner"], {})[int(match["sample"])] = figures
+        corners.setdefault(match["corner"], {})[int(match["sample"])] = printed
     if not corners:
         raise MismatchError(f"{folder}: no sample runs")
+    for corner, samples in corners.items():
+        expected = set(range(1, (count or max(samples)) + 1))
+        if set(samples) != expected:
+            absent = sorted(expected - set(samples))
+            extra = sorted(set(samples) - expected)
+            detail = (f"samples {', '.join(map(str, absent[:5]))} missing" if absent
+                      else f"{len(extra)} samples past {count}")
+            raise MismatchError(f"{folder}: {corner}: {detail}")
     return corners
 
 
@@ -59,10 +83,10 @@ def statistics(values):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-def table(corners):
+def table(corners, figures):
     rows = []
     for corner, samples in corners.items():
-        for name in FIGURES:
+        for name in figures:
             values = [samples[number][name] for number in sorted(samples)]
             greatest, where, mean, sigma = statistics(values)
             rows.append((corner, name, len(values), greatest, where, mean, sigma,
@@ -80,14 +104,25 @@ def table(corners):
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Mismatch statistics of the step bench.")
-    parser.add_argument("folder", help="the dcstep folder of a signoff sim run with samples")
-    arguments = parser.parse_args()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Mismatch statistics of bench figures.")
+    parser.add_argument("folder", nargs="+",
+                        help=f"a bench folder of a signoff sim run with samples, "
+                             f"named after its bench ({', '.join(FIGURES)})")
+    parser.add_argument("--samples", type=int, nargs="+", metavar="COUNT",
+                        help="samples that each folder must hold at each corner, in order")
+    arguments = parser.parse_args(argv)
+    counts = arguments.samples or [None] * len(arguments.folder)
+    if len(counts) != len(arguments.folder):
+        parser.error(f"{len(counts)} counts for {len(arguments.folder)} folders")
     try:
-        print(table(read_samples(arguments.folder)))
+        tables = []
+        for folder, count in zip(arguments.folder, counts):
+            figures = bench_figures(folder)
+            tables.append(table(read_samples(folder, figures, count), figures))
     except MismatchError as error:
         sys.exit(f"mismatch: {error}")
+    print("\n\n".join(tables))
 
 
 if __name__ == "__main__":
