@@ -10,12 +10,16 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 OPENVAF ?= openvaf
 
-.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes test signoff clean
+.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes
+.PHONY: noisebudget test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
 # ------------------------------------------------------------------------------
-all:
+# Every target that simulates the drawn core builds its layout first, and the
+# model where a bench runs it. The margins and the noise budget run from the
+# schematics and need neither.
+all: layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) link --corner tt
 
@@ -26,11 +30,11 @@ build/gumtia.osdi: model/gumtia.va
 	mkdir -p build
 	$(OPENVAF) model/gumtia.va -o $@
 
-bench:
+bench: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Pole list of the main loop from the loop bench's response
-poles:
+poles: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/poles.py --order 5 --from-hz 2e6 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
 
@@ -79,7 +83,8 @@ POWER_SAMPLES ?= 30
 crossings: layout model
 	signoff run crossings/gumtia_crossings.toml --only spec -j $(JOBS) --out build/crossings
 
-# Smallest Vds - Vdsat of each block at every corner and crossing
+# Smallest Vds - Vdsat of each block at every corner and crossing, with the
+# diode-connected devices in a table of their own
 margins:
 	rm -rf build/margins
 	for corner in $(CORNERS) $(CROSSINGS); do \
@@ -88,8 +93,14 @@ margins:
 	done
 	$(PYTHON) tools/margins.py --table $(foreach corner,$(CORNERS) $(CROSSINGS),build/margins/$(corner).txt)
 
+# Input-referred noise by block and device at one corner
+noisebudget:
+	rm -rf build/noisebudget
+	signoff sim crossings/gumtia_crossings.toml noisebudget --corner $(CORNER) --schematic --out build/noisebudget
+	cat build/noisebudget/spec/noisebudget/$(CORNER)/noisebudget.txt
+
 # Main loop margin with 15 fF more on one route at a time
-wiresweep:
+wiresweep: layout
 	for wire in wire_in wire_o1 wire_o2 wire_fb; do \
 	  signoff sim $(CONFIG) loop --corner tt,ss_cold --at $$wire=0,15f --out build/wiresweep/$$wire -j $(JOBS) | grep '^loop' || exit 1; \
 	done
@@ -97,7 +108,7 @@ wiresweep:
 # Ambient step in both directions with 100 mismatch samples at tt and ss_cold,
 # and power with 30 at tt. A missed row makes a simulation exit non-zero, and
 # the statistics are wanted all the same; a sample with no figures fails them.
-mismatch:
+mismatch: layout
 	rm -rf build/mismatch
 	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples $(STEP_SAMPLES) --out build/mismatch/dcstep -j $(JOBS)
 	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
@@ -124,7 +135,7 @@ eyes: model layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout model
 	signoff run $(CONFIG)
 
 clean:

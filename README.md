@@ -111,7 +111,8 @@ python3 -m pip install pytest numpy gdstk
 bash .ci/run
 ```
 
-The Makefile runs parts of it while designing.
+The Makefile runs parts of it while designing. Each target that simulates
+the drawn core builds the layout first, and the model where a bench runs it.
 
 | target | what it runs |
 |---|---|
@@ -126,8 +127,9 @@ The Makefile runs parts of it while designing.
 | `make layout` | the GDS of the drawn core under `build/gds/` |
 | `make picture` | `doc/core_layout.png` from the built GDS, through KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | every row at the five corners and the four crossings, `crossings/gumtia_crossings.toml` |
-| `make margins` | the smallest Vds - Vdsat of each block at every corner and crossing |
-| `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold |
+| `make margins` | the smallest Vds - Vdsat of each block at every corner and crossing, and that of the diode-connected devices in a table of their own |
+| `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold, and the power bench with 30 at tt |
+| `make noisebudget CORNER=ff_hot` | the input-referred noise of each block and of the largest devices at one corner, from a per-device `.noise` summary |
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
@@ -148,7 +150,7 @@ need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 | `crossings/` | the configuration that adds the crossings of the ranges to the corners |
 | `benches/` | the ngspice decks, the eye and link scripts and the PRBS7 stimulus |
 | `model/` | the Verilog-A behavioural model |
-| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers, the model bench and its fit, the eye estimates, the curves |
+| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers, the model bench and its fit, the eye decoding and estimates, the saturation margins, the noise budget, the curves |
 | `signoff/` | the receiver's configuration, one for each drawn cell, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their input cases and the planted faults |
 | `doc/` | the datasheet, design notes, the plan review table, the device tables and the curves |
