@@ -35,8 +35,8 @@ LABELS = {"bias":   "bias",
           "alcgm":  "ALC transconductor"}
 
 # Vectors of the noise2 plot. A MOS gives its total and one vector for each
-# of its sources, a res_high_po one total for its body and one for each head,
-# each split again into thermal and flicker parts.
+# of its sources, a res_high_po one for its body and one for its head, each
+# split again into thermal and flicker parts.
 TOTAL         = "inoise_total"
 MOS           = re.compile(r"^inoise_total\.m\.(?P<path>.+)\.m(?P<model>sky130_fd_pr__[a-z0-9_]+)$")
 MOS_PART      = re.compile(r"^inoise_total\.m\..+\.msky130_fd_pr__[a-z0-9_]+\.\w+$")

@@ -1,9 +1,6 @@
 * ==============================================================================
 * noisebudget_top.sp  Top level of the noise budget test receiver
 * ==============================================================================
-* Each input sees R in parallel with 3R. Referred to the antiphase input
-* current, the two single units give 75 % of the noise power, 37.5 % each,
-* and the six units in series 25 %, 4.17 % each.
 .include noisebudget_cells.sp
 .include margins_wires.sp
 
@@ -11,6 +8,9 @@
 xopen   inp   inn   outp  outn  vdd   vss                gumtia_open
 .ends gumtia
 
+* Each input sees R in parallel with 3R. Referred to the antiphase input
+* current, the two single units give 75 % of the noise power, 37.5 % each,
+* and the six units in series 25 %, 4.17 % each.
 .subckt gumtia_open inp inn outp outn vdd vss
 xone    inp   inn   vss                                  small_one
 xthree  inp   inn   vss                                  small_three
