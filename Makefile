@@ -10,12 +10,16 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 OPENVAF ?= openvaf
 
-.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes test signoff clean
+.PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes
+.PHONY: noisebudget test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
 # ------------------------------------------------------------------------------
-all:
+# Every target that simulates the drawn core builds its layout first, and the
+# model where a bench runs it. The margins and the noise budget run from the
+# schematics and need neither.
+all: layout
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) link --corner tt
 
@@ -26,11 +30,11 @@ build/gumtia.osdi: model/gumtia.va
 	mkdir -p build
 	$(OPENVAF) model/gumtia.va -o $@
 
-bench:
+bench: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Pole list of the main loop from the loop bench's response
-poles:
+poles: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/poles.py --order 5 --from-hz 2e6 build/signoff/gumtia.sim.loop/spec/loop/$(CORNER)/loop.txt
 
@@ -72,12 +76,15 @@ CROSSINGS := ss_cold_1v62_low ss_hot_1v62_low ss_cold_1v98_low ss_cold_1v98_high
              ss_hot_1v98_high ff_cold_1v62_low ff_cold_1v62_high ff_hot_1v62_low ff_hot_1v62_high \
              ff_cold_1v98_high ff_hot_1v98_high
 CORNERS   := tt ss_cold ss_hot ff_cold ff_hot
+STEP_SAMPLES  ?= 100
+POWER_SAMPLES ?= 30
 
 # Every row at the five corners and the twelve crossings
 crossings: layout model
 	signoff run crossings/gumtia_crossings.toml --only spec -j $(JOBS) --out build/crossings
 
-# Smallest Vds - Vdsat of each block at every corner and crossing
+# Smallest Vds - Vdsat of each block at every corner and crossing, with the
+# diode-connected devices in a table of their own
 margins:
 	rm -rf build/margins
 	for corner in $(CORNERS) $(CROSSINGS); do \
@@ -86,17 +93,27 @@ margins:
 	done
 	$(PYTHON) tools/margins.py --table $(foreach corner,$(CORNERS) $(CROSSINGS),build/margins/$(corner).txt)
 
+# Input-referred noise by block and device at one corner
+noisebudget:
+	rm -rf build/noisebudget
+	signoff sim crossings/gumtia_crossings.toml noisebudget --corner $(CORNER) --schematic --out build/noisebudget
+	cat build/noisebudget/spec/noisebudget/$(CORNER)/noisebudget.txt
+
 # Main loop margin with 15 fF more on one route at a time
-wiresweep:
+wiresweep: layout
 	for wire in wire_in wire_o1 wire_o2 wire_fb; do \
 	  signoff sim $(CONFIG) loop --corner tt,ss_cold --at $$wire=0,15f --out build/wiresweep/$$wire -j $(JOBS) | grep '^loop' || exit 1; \
 	done
 
-# Ambient step in both directions, 100 mismatch samples. A missed row makes the
-# simulation exit non-zero, and the statistics are wanted all the same.
-mismatch:
-	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples 100 --out build/mismatch -j $(JOBS)
-	$(PYTHON) tools/mismatch.py build/mismatch/spec/dcstep
+# Ambient step in both directions with 100 mismatch samples at tt and ss_cold,
+# and power with 30 at tt. A missed row makes a simulation exit non-zero, and
+# the statistics are wanted all the same; a sample with no figures fails them.
+mismatch: layout
+	rm -rf build/mismatch
+	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples $(STEP_SAMPLES) --out build/mismatch/dcstep -j $(JOBS)
+	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
+	$(PYTHON) tools/mismatch.py build/mismatch/dcstep/spec/dcstep build/mismatch/power/spec/power \
+	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES)
 
 # PRBS15 eyes, BER estimate and sensitivity of the model at the five corners.
 # Every step runs even after a failed one, so that the table shows each
@@ -118,7 +135,7 @@ eyes: model layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout model
 	signoff run $(CONFIG)
 
 clean:
