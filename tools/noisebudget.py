@@ -51,7 +51,7 @@ class BudgetError(Exception):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def bench_text(path):
+def bench_text(path, source=SOURCE):
     """Elements of a bench deck, less its title, includes, control and .end."""
     path = Path(path)
     if not path.is_file():
@@ -67,8 +67,8 @@ def bench_text(path):
             kept.append(line)
     if control:
         raise BudgetError(f"{path}: .control with no .endc")
-    if not any(re.match(rf"(?i)\s*{SOURCE}\s", line) for line in kept):
-        raise BudgetError(f"{path}: no source {SOURCE}, the noise analysis' input")
+    if not any(re.match(rf"(?i)\s*{source}\s", line) for line in kept):
+        raise BudgetError(f"{path}: no source {source}")
     return "\n".join(kept)
 
 
