@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 OPENVAF ?= openvaf
 
 .PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes
-.PHONY: noisebudget test signoff clean
+.PHONY: noisebudget powerbudget test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -98,6 +98,14 @@ noisebudget:
 	rm -rf build/noisebudget
 	signoff sim crossings/gumtia_crossings.toml noisebudget --corner $(CORNER) --schematic --out build/noisebudget
 	cat build/noisebudget/spec/noisebudget/$(CORNER)/noisebudget.txt
+
+# Supply current and power by block at one corner, the drawn cells extracted
+# unless SCHEMATIC=1
+powerbudget: layout
+	rm -rf build/powerbudget
+	signoff sim crossings/gumtia_crossings.toml powerbudget --corner $(CORNER) \
+	  $(if $(SCHEMATIC),--schematic) --out build/powerbudget
+	cat build/powerbudget/spec/powerbudget/$(CORNER)/powerbudget.txt
 
 # Main loop margin with 15 fF more on one route at a time
 wiresweep: layout

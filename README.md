@@ -130,6 +130,7 @@ the drawn core builds the layout first, and the model where a bench runs it.
 | `make margins` | the smallest Vds - Vdsat of each block at every corner and crossing, and that of the diode-connected devices in a table of their own |
 | `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold, and the power bench with 30 at tt |
 | `make noisebudget CORNER=ff_hot` | the input-referred noise of each block and of the largest devices at one corner, from a per-device `.noise` summary |
+| `make powerbudget CORNER=tt` | the supply current and power of each block at one corner, from the power bench's transient, the drawn cells extracted (`SCHEMATIC=1` for the schematics) |
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
