@@ -74,10 +74,14 @@ xfoldsink3    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 * ------------------------------------------------------------------------------
 * Common-mode references
 * ------------------------------------------------------------------------------
-* 42.8 kohm, 0.45 V at the 10.5 uA of its copy
-xrcommon      vdd          vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=184.5
-* core NMOS copy, 10.5 uA at the high drain voltage of vcm1
-xcommonsink   vcm1         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.3  l=4          ad=2.407  as=2.407  pd=17.18 ps=17.18
+* 37.8 kohm in two parts, 0.45 V at 11.9 uA, the upper part the o2 floor
+xrfloor       vdd          floorgate vss              sky130_fd_pr__res_high_po   w=1.41 l=61.5
+xrcommon      floorgate    vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=100.2
+* Feedback-follower replica, 1/38 of its width at its 28 uA/um. Its drain sits
+* on vcm1, so the vcm1 current biases it and the floor needs no branch of its own.
+xfloorreplica vcm1         floorgate floor        vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* core NMOS copy, 11.9 uA through vcm1 and the replica
+xcommonsink   floor        nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=9.55 l=4          ad=2.7695 as=2.7695 pd=19.68 ps=19.68
 * Input-pair replica at the pair's 5 uA/um, drain 1.25 Vsg below vdd through
 * the divider, so that the margin grows with the PMOS threshold at slow and cold
 xreplica      margin       divide    vdd          vdd sky130_fd_pr__pfet_01v8     w=3.6  l=0.15       ad=1.044  as=1.044  pd=7.78  ps=7.78
@@ -93,6 +97,25 @@ xchainsink2   vicm         nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 xreferencediode reference  reference vdd          vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58  ps=4.58
 xrreference   reference    vref      vss              sky130_fd_pr__res_high_po   w=1.41 l=42.4
 xreferencesink vref        nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
+
+* ------------------------------------------------------------------------------
+* Input level floor
+* ------------------------------------------------------------------------------
+* vicm is the lower of the chain level and floor. floor sits one follower Vgs
+* below floorgate, so the input common-mode loop leaves the o2 loads at least
+* the drop of xrfloor plus the replica's Vgs excess, 0.28 V at worst.
+* core PMOS copy, 1 uA tail
+xfloortail    floortail    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=1.2  l=4          ad=0.348  as=0.348  pd=2.98  ps=2.98
+* lvt for room at 1.62 V, 0.5 um long against offset from the unequal drains
+xfloorsense   floormirror  vicm      floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
+xfloorlevel   floorclamp   floor     floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
+* mirror load, holds the clamp off while vicm is below floor
+xfloormirror1 floormirror  floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
+xfloormirror2 floorclamp   floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
+* up to 20 uA out of vicm, through the 5 kohm and the replica above it
+xfloorclamp   vicm         floorclamp vss         vss sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58
+* 1 pF, dominant pole of the clamp loop
+xcfloor       floorclamp   vss                        sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 
 * ------------------------------------------------------------------------------
 * Bypass capacitors
