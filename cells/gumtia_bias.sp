@@ -75,8 +75,8 @@ xfoldsink3    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 * Common-mode references
 * ------------------------------------------------------------------------------
 * 37.8 kohm in two parts, 0.45 V at 11.9 uA, the upper part the o2 floor
-xrfloor       vdd          floorgate vss              sky130_fd_pr__res_high_po   w=1.41 l=61.5
-xrcommon      floorgate    vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=100.2
+xrfloor       vdd          floorgate vss              sky130_fd_pr__res_high_po   w=1.41 l=67
+xrcommon      floorgate    vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=94.7
 * Feedback-follower replica, 1/38 of its width at its 28 uA/um. Its drain sits
 * on vcm1, so the vcm1 current biases it and the floor needs no branch of its own.
 xfloorreplica vcm1         floorgate floor        vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
