@@ -74,7 +74,8 @@ xfoldsink3    fold         nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 * ------------------------------------------------------------------------------
 * Common-mode references
 * ------------------------------------------------------------------------------
-* 37.8 kohm in two parts, 0.45 V at 11.9 uA, the upper part the o2 floor
+* 37.8 kohm, 0.45 V at 11.9 uA. The upper 15.7 kohm, 0.19 V at tt, sets the
+* floor on the o2 drop.
 xrfloor       vdd          floorgate vss              sky130_fd_pr__res_high_po   w=1.41 l=67
 xrcommon      floorgate    vcm1      vss              sky130_fd_pr__res_high_po   w=1.41 l=94.7
 * Feedback-follower replica, 1/38 of its width at its 28 uA/um. Its drain sits
@@ -103,18 +104,20 @@ xreferencesink vref        nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 * ------------------------------------------------------------------------------
 * vicm is the lower of the chain level and floor. floor sits one follower Vgs
 * below floorgate, so the input common-mode loop leaves the o2 loads at least
-* the drop of xrfloor plus the replica's Vgs excess, 0.28 V at worst.
+* the drop of xrfloor plus the replica's Vgs excess, 0.30 V at worst. At tt
+* floor sits 64 mV above vicm, three mismatch sigma, and the clamp is off.
 * core PMOS copy, 1 uA tail
 xfloortail    floortail    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=1.2  l=4          ad=0.348  as=0.348  pd=2.98  ps=2.98
 * lvt for room at 1.62 V, 0.5 um long against offset from the unequal drains
 xfloorsense   floormirror  vicm      floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
 xfloorlevel   floorclamp   floor     floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
-* mirror load, holds the clamp off while vicm is below floor
+* Mirror load. While vicm is below floor it holds the clamp gate near vss, and
+* xfloormirror2 rests in triode carrying almost nothing.
 xfloormirror1 floormirror  floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
 xfloormirror2 floorclamp   floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
-* up to 20 uA out of vicm, through the 5 kohm and the replica above it
+* up to 16 uA out of vicm, through the 5 kohm and the replica above it
 xfloorclamp   vicm         floorclamp vss         vss sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58
-* 1 pF, dominant pole of the clamp loop
+* 1 pF, dominant pole of the clamp loop, 78 degrees or more
 xcfloor       floorclamp   vss                        sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 
 * ------------------------------------------------------------------------------
