@@ -33,8 +33,11 @@ COLUMNS    = ["block", "instance", "type", "vds_v", "vdsat_v", "margin_mv",
 SKIPPED    = "skipped, drain and source on one net"
 DIODES     = "diode-connected, gate on drain"
 
-# Start-up devices that work in triode by design; listed, but no block minimum
-TRIODE     = {("bias", "xpull1"), ("bias", "xpull2"), ("bias", "xdetect")}
+# Devices that work in triode by design, listed but kept out of the block
+# minimum: the start-up pull-ups and detector, and the floor clamp's mirror
+# output, which rests near vss while the clamp is off
+TRIODE     = {("bias", "xpull1"), ("bias", "xpull2"), ("bias", "xdetect"),
+              ("bias", "xfloormirror2")}
 
 BENCH = ["vdd     vdd   0     {vdd}",
          "xdut    inp   inn   outp  outn  vdd  0  gumtia",
