@@ -1,57 +1,74 @@
 * ==============================================================================
-* gumtia_alcgm.sp  Ambient-light transconductor folded into the input sinks
+* gumtia_alcgm.sp  Ambient-light transconductor mirrored into the input sinks
 * ==============================================================================
 .subckt gumtia_alcgm vdd vss vint vref inp inn vbp vbn
 
 * ------------------------------------------------------------------------------
-* Gate filters
-* ------------------------------------------------------------------------------
-* Differential pole near 190 kHz, five times the loop crossover, keeps the
-* integrator and vref noise out of the 1 to 200 MHz band. 2.1 pF in four
-* plates of 16 um, so that no plate exceeds 30 um.
-xrfa    vint       gatea      vss        sky130_fd_pr__res_high_po w=0.35 l=200
-xrfb    vref       gateb      vss        sky130_fd_pr__res_high_po w=0.35 l=200
-xcf1    gatea      gateb                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcf2    gatea      gateb                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcf3    gatea      gateb                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcf4    gatea      gateb                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* ------------------------------------------------------------------------------
 * Degenerated PMOS pair
 * ------------------------------------------------------------------------------
-* 18 units, 180 uA, so that 105 uA at ss_cold still covers the 50 uA step
-xtail   tail       vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=72    l=0.5   nf=36  ad=10.44 as=11.02 pd=82.44 ps=87.02
-* 293 ohm each, 2.64 kohm per finger as in the replica
-xra     tail       sourcea    vss        sky130_fd_pr__res_high_po w=2 l=0.57
-xrb     tail       sourceb    vss        sky130_fd_pr__res_high_po w=2 l=0.57
+* 18 units, 174 uA at tt and 111 uA at ss_cold, so that the fold still drives
+* the 50 uA step at ss_cold under mismatch
+xtail    tail       vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=72    l=0.5   nf=18  ad=10.44 as=11.6 pd=77.22 ps=85.8
+* 0.5 kohm each, Gm 0.54 mS at tt, near the 0.50 mS of the first cell
+xra      tail       sourcea    vss        sky130_fd_pr__res_high_po w=2 l=1.85
+xrb      tail       sourceb    vss        sky130_fd_pr__res_high_po w=2 l=1.85
 * lvt, bulk at the tail in its own nwell. The 0.25 V lower Vsg lets vref sit
 * 0.55 V above ground at ss_cold, which gives vint 0.3 V of room both ways.
-xpa     sinkp      gatea      sourcea    tail       sky130_fd_pr__pfet_01v8_lvt w=72    l=0.35  nf=9   ad=11.6 as=11.6 pd=82.9 ps=82.9
-xpb     sinkn      gateb      sourceb    tail       sky130_fd_pr__pfet_01v8_lvt w=72    l=0.35  nf=9   ad=11.6 as=11.6 pd=82.9 ps=82.9
+* Each drain feeds the sink of the other input, which keeps the loop's sign.
+xpa      topn       vint       sourcea    tail       sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35  nf=10  ad=11.6 as=13.92 pd=82.9 ps=99.48
+xpb      topp       vref       sourceb    tail       sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35  nf=10  ad=11.6 as=13.92 pd=82.9 ps=99.48
+
+* ------------------------------------------------------------------------------
+* Fold and bleed
+* ------------------------------------------------------------------------------
+* Six units draw a fixed share of each drain current before the fold
+* resistor. The sinks then stand at 48 uA at tt, yet the fold still reaches
+* the full step, and the off side falls toward a few uA.
+xbleedp  topp       vbn        vss        vss        sky130_fd_pr__nfet_01v8 w=6     l=0.5   nf=6   ad=0.87 as=1.16 pd=7.74 ps=10.32
+xbleedn  topn       vbn        vss        vss        sky130_fd_pr__nfet_01v8 w=6     l=0.5   nf=6   ad=0.87 as=1.16 pd=7.74 ps=10.32
+* 1.2 kohm lifts the bleed drains over the fold at rest
+xrtopp   topp       foldp      vss        sky130_fd_pr__res_high_po w=2 l=6.34
+xrtopn   topn       foldn      vss        sky130_fd_pr__res_high_po w=2 l=6.34
+* 6.15 kohm, 1.5 times the sink degeneration, sets the mirror ratio. The
+* pair's current stays out of the sink degeneration.
+xrfoldp  foldp      vss        vss        sky130_fd_pr__res_high_po w=2 l=36.66
+xrfoldn  foldn      vss        vss        sky130_fd_pr__res_high_po w=2 l=36.66
+
+* ------------------------------------------------------------------------------
+* Level shift
+* ------------------------------------------------------------------------------
+* One unit each
+xbiasp   shiftp     vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbiasn   shiftn     vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A sink Vgs over the fold level. 160 um, so that it runs below the sink's
+* density and the off-side sink falls to a few uA.
+xshiftp  shiftp     shiftp     foldp      vss        sky130_fd_pr__nfet_01v8 w=160   l=0.5   nf=40  ad=23.2 as=24.36 pd=171.6 ps=180.18
+xshiftn  shiftn     shiftn     foldn      vss        sky130_fd_pr__nfet_01v8 w=160   l=0.5   nf=40  ad=23.2 as=24.36 pd=171.6 ps=180.18
+
+* ------------------------------------------------------------------------------
+* Sink gate filter
+* ------------------------------------------------------------------------------
+* Differential pole near 180 kHz at tt, three times the loop crossover, keeps
+* the pair, bleed, fold, level shift and integrator noise out of the 1 to
+* 200 MHz band, and holds the sink gates against Cgd. 2.1 pF in four plates of
+* 16 um.
+xrgatep  shiftp     gatep      vss        sky130_fd_pr__res_high_po w=0.35 l=200
+xrgaten  shiftn     gaten      vss        sky130_fd_pr__res_high_po w=0.35 l=200
+xcgate1  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgate2  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgate3  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgate4  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ------------------------------------------------------------------------------
 * Input sinks
 * ------------------------------------------------------------------------------
-xsp     inp        vsink      sinkp      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
-xsn     inn        vsink      sinkn      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
-* 2.0 kohm, 0.27 V at balance with 133 uA at tt. The sink takes 0.6 of a
-* change in the pair current, so the step steers less of the tail.
-xrsp    sinkp      vss        vss        sky130_fd_pr__res_high_po w=2 l=10.7
-xrsn    sinkn      vss        vss        sky130_fd_pr__res_high_po w=2 l=10.7
-
-* ------------------------------------------------------------------------------
-* Sink bias
-* ------------------------------------------------------------------------------
-* One pair finger and two sink fingers at 10 uA each copy one half of the
-* cell. The shared resistor is 8.4 times xrsp, so each sink stands near 43 uA
-* at tt and reaches 70 uA at ss_cold, where the 50 uA step takes about 50 uA.
-xrt     biastail   vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrh     biastail   biassource vss        sky130_fd_pr__res_high_po w=2 l=15.2
-xrp     biassink   vref       biassource biastail   sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35         ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd     vsink      vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsr     vsink      vsink      biassink   vss        sky130_fd_pr__nfet_01v8 w=8     l=0.5   nf=2   ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrr     biassink   vss        vss        sky130_fd_pr__res_high_po w=2 l=90
-* The bypass holds the sink gates still. Without it the replica lets Cgd act
-* through the sink gain, and inp sees about 40 fF instead of 15 fF.
-xcs     vsink      vss                   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 120 um for a Vdsat of 58 mV at tt and 51 mV at ss_cold with the step.
+* Further fingers on the same gate, each with its own resistor, would raise
+* the mirror ratio.
+xsp      inp        gatep      sinkp      vss        sky130_fd_pr__nfet_01v8 w=120   l=0.5   nf=30  ad=17.4 as=18.56 pd=128.7 ps=137.28
+xsn      inn        gaten      sinkn      vss        sky130_fd_pr__nfet_01v8 w=120   l=0.5   nf=30  ad=17.4 as=18.56 pd=128.7 ps=137.28
+* 4.1 kohm carries the sink current alone, 0.19 V at tt. The 50 uA step at
+* ss_cold, which the sink takes with the input at 0.34 V, bounds it.
+xrsp     sinkp      vss        vss        sky130_fd_pr__res_high_po w=2 l=24.03
+xrsn     sinkn      vss        vss        sky130_fd_pr__res_high_po w=2 l=24.03
 .ends gumtia_alcgm
