@@ -22,17 +22,17 @@ xpb      topp       vref       sourceb    tail       sky130_fd_pr__pfet_01v8_lvt
 * Fold and bleed
 * ------------------------------------------------------------------------------
 * Six units draw a fixed share of each drain current before the fold
-* resistor. The sinks then stand at 48 uA at tt, yet the fold still reaches
+* resistor. The sinks then stand at 44 uA at tt, yet the fold still reaches
 * the full step, and the off side falls toward a few uA.
 xbleedp  topp       vbn        vss        vss        sky130_fd_pr__nfet_01v8 w=6     l=0.5   nf=6   ad=0.87 as=1.16 pd=7.74 ps=10.32
 xbleedn  topn       vbn        vss        vss        sky130_fd_pr__nfet_01v8 w=6     l=0.5   nf=6   ad=0.87 as=1.16 pd=7.74 ps=10.32
-* 1.2 kohm lifts the bleed drains over the fold at rest
-xrtopp   topp       foldp      vss        sky130_fd_pr__res_high_po w=2 l=6.34
-xrtopn   topn       foldn      vss        sky130_fd_pr__res_high_po w=2 l=6.34
-* 6.15 kohm, 1.5 times the sink degeneration, sets the mirror ratio. The
+* 1.1 kohm lifts the bleed drains over the fold at rest
+xrtopp   topp       foldp      vss        sky130_fd_pr__res_high_po w=2 l=5.79
+xrtopn   topn       foldn      vss        sky130_fd_pr__res_high_po w=2 l=5.79
+* 5.7 kohm, 1.5 times the sink degeneration, sets the mirror ratio. The
 * pair's current stays out of the sink degeneration.
-xrfoldp  foldp      vss        vss        sky130_fd_pr__res_high_po w=2 l=36.66
-xrfoldn  foldn      vss        vss        sky130_fd_pr__res_high_po w=2 l=36.66
+xrfoldp  foldp      vss        vss        sky130_fd_pr__res_high_po w=2 l=33.89
+xrfoldn  foldn      vss        vss        sky130_fd_pr__res_high_po w=2 l=33.89
 
 * ------------------------------------------------------------------------------
 * Level shift
@@ -40,10 +40,10 @@ xrfoldn  foldn      vss        vss        sky130_fd_pr__res_high_po w=2 l=36.66
 * One unit each
 xbiasp   shiftp     vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbiasn   shiftn     vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=4     l=0.5          ad=1.16 as=1.16 pd=8.58 ps=8.58
-* A sink Vgs over the fold level. 160 um, so that it runs below the sink's
+* A sink Vgs over the fold level. 40 um, so that it runs below the sink's
 * density and the off-side sink falls to a few uA.
-xshiftp  shiftp     shiftp     foldp      vss        sky130_fd_pr__nfet_01v8 w=160   l=0.5   nf=40  ad=23.2 as=24.36 pd=171.6 ps=180.18
-xshiftn  shiftn     shiftn     foldn      vss        sky130_fd_pr__nfet_01v8 w=160   l=0.5   nf=40  ad=23.2 as=24.36 pd=171.6 ps=180.18
+xshiftp  shiftp     shiftp     foldp      vss        sky130_fd_pr__nfet_01v8 w=40    l=0.5   nf=10  ad=5.8 as=6.96 pd=42.9 ps=51.48
+xshiftn  shiftn     shiftn     foldn      vss        sky130_fd_pr__nfet_01v8 w=40    l=0.5   nf=10  ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * ------------------------------------------------------------------------------
 * Sink gate filter
@@ -62,13 +62,15 @@ xcgate4  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ------------------------------------------------------------------------------
 * Input sinks
 * ------------------------------------------------------------------------------
-* 120 um for a Vdsat of 58 mV at tt and 51 mV at ss_cold with the step.
+* 28 um as in the first cell, since a wider sink loads the inputs and costs
+* main-loop margin. Vdsat 86 mV at tt and 80 mV at ss_cold with the step.
 * Further fingers on the same gate, each with its own resistor, would raise
 * the mirror ratio.
-xsp      inp        gatep      sinkp      vss        sky130_fd_pr__nfet_01v8 w=120   l=0.5   nf=30  ad=17.4 as=18.56 pd=128.7 ps=137.28
-xsn      inn        gaten      sinkn      vss        sky130_fd_pr__nfet_01v8 w=120   l=0.5   nf=30  ad=17.4 as=18.56 pd=128.7 ps=137.28
-* 4.1 kohm carries the sink current alone, 0.19 V at tt. The 50 uA step at
-* ss_cold, which the sink takes with the input at 0.34 V, bounds it.
-xrsp     sinkp      vss        vss        sky130_fd_pr__res_high_po w=2 l=24.03
-xrsn     sinkn      vss        vss        sky130_fd_pr__res_high_po w=2 l=24.03
+xsp      inp        gatep      sinkp      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
+xsn      inn        gaten      sinkn      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 3.8 kohm carries the sink current alone, 0.17 V at tt. The 50 uA step at
+* ss_cold with the mismatch offsets, which one sink takes with its input at
+* 0.34 V, bounds it.
+xrsp     sinkp      vss        vss        sky130_fd_pr__res_high_po w=2 l=22.18
+xrsn     sinkn      vss        vss        sky130_fd_pr__res_high_po w=2 l=22.18
 .ends gumtia_alcgm
