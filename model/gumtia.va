@@ -46,7 +46,7 @@ module gumtia_model(inp, inn, outp, outn);
     parameter real integrator_gain  = 1e4      from (0:inf);  // DC
     parameter real alc_gm           = 200e-6   from [0:inf);  // difference current per volt, S
     parameter real alc_range        = 100e-6   from (0:inf);  // largest difference current, A
-    parameter real alc_pole         = 190e3    from (0:inf);  // gate filter, Hz
+    parameter real alc_pole         = 190e3    from (0:inf);  // sink gate filter, Hz
 
     // Input noise as the photocurrent's,
     // i_n^2 = noise_flat + noise_rise f^2 + noise_flicker / f
@@ -101,13 +101,16 @@ module gumtia_model(inp, inn, outp, outn);
         // ---------------------------------------------------------------------
         // Ambient-light loop
         // ---------------------------------------------------------------------
-        // Integrator of the output difference, then the gate filter
+        // Integrator of the output difference
         I(integrator) <+ V(integrator) / integrator_gain - V(outp, outn)
                          + ddt(V(integrator)) / (`M_TWO_PI * integrator_unity);
-        I(gate)       <+ V(gate) - V(integrator)
+        // Degenerated pair, linear near balance and limited by its tail, then
+        // the filter on the sink gates. The gate node holds the difference
+        // current at one volt per milliampere.
+        I(gate)       <+ V(gate)
+                         - 1e3 * alc_range * tanh(alc_gm * V(integrator) / alc_range)
                          + ddt(V(gate)) / (`M_TWO_PI * alc_pole);
-        // Degenerated pair, linear near balance and limited by its tail
-        current = alc_range * tanh(alc_gm * V(gate) / alc_range);
+        current = 1e-3 * V(gate);
         I(inp) <+  current / 2;
         I(inn) <+ -current / 2;
     end
