@@ -9,7 +9,7 @@
 * 18 units, 174 uA at tt and 111 uA at ss_cold, so that the fold still drives
 * the 50 uA step at ss_cold under mismatch
 xtail    tail       vbp        vdd        vdd        sky130_fd_pr__pfet_01v8 w=72    l=0.5   nf=18  ad=10.44 as=11.6 pd=77.22 ps=85.8
-* 0.5 kohm each, Gm 0.54 mS at tt, near the 0.50 mS of the first cell
+* 0.5 kohm each, Gm 0.51 mS at tt, near the 0.50 mS of the first cell
 xra      tail       sourcea    vss        sky130_fd_pr__res_high_po w=2 l=1.85
 xrb      tail       sourceb    vss        sky130_fd_pr__res_high_po w=2 l=1.85
 * lvt, bulk at the tail in its own nwell. The 0.25 V lower Vsg lets vref sit
