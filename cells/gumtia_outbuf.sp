@@ -24,9 +24,9 @@ xrn     degn  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
 * ------------------------------------------------------------------------------
 * Output load
 * ------------------------------------------------------------------------------
-* 2.2 kohm across the outputs holds the follower gain near 0.7, so that R_F
-* is a quarter larger for the same Zt and the loop's noise falls with it. It
-* carries no DC current, and gm R of the followers holds over corners since
-* the bias is constant-gm on res_high_po.
-xrl     outp  outn  vss   sky130_fd_pr__res_high_po w=1 l=5.7
+* 1.8 kohm across the outputs holds the follower gain at 0.69, against 0.87
+* unloaded, so that R_F is a third larger for the same Zt and the loop's noise
+* falls with it. It carries no DC current, and gm R of the followers holds
+* over corners since the bias is constant-gm on res_high_po.
+xrl     outp  outn  vss   sky130_fd_pr__res_high_po w=1 l=4.6
 .ends gumtia_outbuf
