@@ -7,8 +7,9 @@
 // The loop is that of the small-signal plan. From the input difference to the
 // feedback followers' outputs
 //
-//     A(s) = T0 / ((1 + s/pA) (1 + s/ph))
+//     A(s) = T0 (1 + s/zA) / ((1 + s/pA) (1 + s/ph))
 //
+// with zA the lead zero of the resistors in series with the o1 capacitor,
 // and R_F parallel C_F returns them to the inputs, whose capacitance with the
 // photodiode's and C_F makes C_T. The feedback factor is then
 // (1 + s/z) / (1 + s/p_in), z = 1/(2 pi R_F C_F), p_in = 1/(2 pi R_F C_T),
@@ -25,7 +26,7 @@
 module gumtia_model(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical amplifier, higher, fbp, fbn, rise_noise, loop_noise, integrator, gate;
+    electrical amplifier, lead, higher, fbp, fbn, rise_noise, loop_noise, integrator, gate;
 
     // -------------------------------------------------------------------------
     // Parameters
@@ -33,6 +34,7 @@ module gumtia_model(inp, inn, outp, outn);
     // Main loop
     parameter real loop_gain        = 22       from (0:inf);  // T0 = A1 A2 A_fb, fb unloaded
     parameter real pole_amplifier   = 17.7e6   from (0:inf);  // pA, Hz
+    parameter real zero_amplifier   = 1.4e9    from (0:inf);  // zA, Hz
     parameter real pole_higher      = 1.4e9    from (0:inf);  // ph, Hz
     parameter real follower_ratio   = 1.3      from (0:inf);  // A_out / A_fb, fb loaded by R_F
     parameter real r_feedback       = 650      from (0:inf);  // R_F, ohm
@@ -66,12 +68,17 @@ module gumtia_model(inp, inn, outp, outn);
 
     analog begin
         // ---------------------------------------------------------------------
-        // Amplifier, pA then ph
+        // Amplifier, pA, zA then ph
         // ---------------------------------------------------------------------
         I(amplifier) <+ V(amplifier) - loop_gain * V(inp, inn)
                         + ddt(V(amplifier)) / (`M_TWO_PI * pole_amplifier);
         V(loop_noise) <+ white_noise(noise_loop, "loop");
-        I(higher)    <+ V(higher) - V(amplifier) - V(loop_noise)
+        // The zero has a node of its own. Written into the higher node's
+        // equation, which also reads the loop noise, it gave a wrong
+        // response at every frequency under OpenVAF and ngspice.
+        I(lead)      <+ V(lead) - V(amplifier)
+                        - ddt(V(amplifier)) / (`M_TWO_PI * zero_amplifier);
+        I(higher)    <+ V(higher) - V(lead) - V(loop_noise)
                         + ddt(V(higher)) / (`M_TWO_PI * pole_higher);
 
         // ---------------------------------------------------------------------
