@@ -41,5 +41,6 @@ meas ac pole_hz when a1_mag=a1_corner fall=1
 let pole_mhz = pole_hz / 1e6
 let gbw_mhz = a1_low * pole_mhz
 print a1_db pole_mhz gbw_mhz
+wrdata a1.txt a1
 .endc
 .end
