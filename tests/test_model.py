@@ -10,8 +10,8 @@ import pytest
 from tools.model import (ModelError, block_figures, expand, fit_blocks, noise_from_runs,
                          same_polarity)
 from tools.modelfit import (PHOTODIODE, ModelFitError, Parameters, alc_range,
-                            derive, fit_noise, fit_poles, higher_pole,
-                            time_constant)
+                            amplifier_zero, derive, fit_noise, fit_poles,
+                            higher_pole, lead_time, time_constant)
 
 TOLERANCE = 0.01
 
@@ -51,14 +51,48 @@ def test_two_poles_and_zero_recovered():
     assert zeros[0].real < 0
 
 
+LOOP_POLES = [18e6, 280e6, 4.8e9]
+LOOP_ZEROS = [600e6, 1.4e9]
+LOOP_PAIRS = [(3.3e9, 0.57)]
+HIGHER_TAU = 1 / (2 * math.pi * 4.8e9) + 1 / (0.57 * 2 * math.pi * 3.3e9)
+
+
 def test_higher_poles_lumped_by_time_constant():
-    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    loop = response(FREQUENCY, 25, LOOP_POLES, LOOP_ZEROS, LOOP_PAIRS)
     found = higher_pole(FREQUENCY, loop, order=5)
-    tau = 1 / (2 * math.pi * 4.8e9) + 1 / (0.57 * 2 * math.pi * 3.3e9)
     assert near(found["pole_amplifier_hz"], 18e6)
     assert near(found["pole_input_hz"], 280e6)
-    assert near(found["pole_higher_hz"], 1 / (2 * math.pi * tau))
+    assert near(found["zero_hz"], 600e6)
+    assert near(found["zero_amplifier_hz"], 1.4e9)
+    assert near(found["pole_higher_hz"], 1 / (2 * math.pi * HIGHER_TAU))
     assert not near(found["pole_higher_hz"], 4.8e9, 0.5)
+
+
+def test_higher_pole_takes_the_lag_of_a_right_half_plane_zero():
+    loop = response(FREQUENCY, 25, LOOP_POLES, [*LOOP_ZEROS, -30e9], LOOP_PAIRS)
+    found = higher_pole(FREQUENCY, loop, order=5)
+    tau = HIGHER_TAU + 1 / (2 * math.pi * 30e9)
+    assert near(found["pole_higher_hz"], 1 / (2 * math.pi * tau))
+    assert not near(found["pole_higher_hz"], 1 / (2 * math.pi * HIGHER_TAU))
+
+
+def test_lead_time_of_zeros():
+    left, right = -2 * math.pi * 1e9, 2 * math.pi * 4e9
+    assert near(lead_time([left, right]), 1 / (2 * math.pi * 1e9) - 1 / (2 * math.pi * 4e9))
+    pair = 2 * math.pi * 2e9 * np.exp(1j * np.array([0.75, -0.75]) * math.pi)
+    assert near(lead_time(pair), 2 * math.cos(0.25 * math.pi) / (2 * math.pi * 2e9))
+
+
+def test_right_half_plane_held_zero_refused():
+    loop = response(FREQUENCY, 25, LOOP_POLES, [600e6, -1.4e9], LOOP_PAIRS)
+    with pytest.raises(ModelFitError, match="negative"):
+        higher_pole(FREQUENCY, loop, order=5)
+
+
+def test_loop_without_lead_zero_refused():
+    loop = response(FREQUENCY, 25, LOOP_POLES, [600e6], LOOP_PAIRS)
+    with pytest.raises(ModelFitError, match="loop fit"):
+        higher_pole(FREQUENCY, loop, order=5, limit=1e-3)
 
 
 def test_time_constant_of_pair_and_real_pole():
@@ -75,13 +109,13 @@ def test_negative_pole_refused():
 
 
 def test_complex_low_poles_refused():
-    loop = response(FREQUENCY, 25, [4.8e9], [600e6], [(100e6, 2.0)])
+    loop = response(FREQUENCY, 25, [4.8e9], LOOP_ZEROS, [(100e6, 2.0)])
     with pytest.raises(ModelFitError, match="not both real"):
         higher_pole(FREQUENCY, loop, order=3)
 
 
 def test_poor_loop_fit_refused():
-    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
+    loop = response(FREQUENCY, 25, LOOP_POLES, LOOP_ZEROS, LOOP_PAIRS)
     rough = loop * (1 + 0.02 * np.sin(np.log(FREQUENCY) * 7))
     assert higher_pole(FREQUENCY, rough, order=5)["error"] > 0.01
     with pytest.raises(ModelFitError, match="error"):
@@ -89,10 +123,49 @@ def test_poor_loop_fit_refused():
 
 
 # ------------------------------------------------------------------------------
+# First-stage zero
+# ------------------------------------------------------------------------------
+STAGE_FREQUENCY = np.logspace(4, 10, 241)
+
+
+def stage(poles=(19.7e6, 5.6e9, 50e9), zeros=(1.4e9, -23e9)):
+    return response(STAGE_FREQUENCY, 13, poles, zeros)
+
+
+def test_stage_pole_and_zero_recovered():
+    found = amplifier_zero(STAGE_FREQUENCY, stage())
+    assert found["error"] < 1e-6
+    assert near(found["pole_hz"], 19.7e6)
+    assert near(found["zero_hz"], 1.4e9)
+    assert not near(found["zero_hz"], 2.8e9)
+    assert not near(found["zero_hz"], 0.7e9)
+
+
+def test_stage_zero_below_pole_refused():
+    with pytest.raises(ModelFitError, match="swapped"):
+        amplifier_zero(STAGE_FREQUENCY, stage(zeros=(5e6, -23e9)))
+
+
+def test_stage_right_half_plane_zero_refused():
+    with pytest.raises(ModelFitError, match="negative"):
+        amplifier_zero(STAGE_FREQUENCY, stage(zeros=(-1.4e9, -23e9)))
+
+
+def test_stage_bad_response_refused():
+    bad = stage()
+    bad[100] = np.nan
+    with pytest.raises(ModelFitError, match="NaN"):
+        amplifier_zero(STAGE_FREQUENCY, bad)
+    with pytest.raises(ModelFitError, match="shape"):
+        amplifier_zero(STAGE_FREQUENCY, stage()[:-1])
+
+
+# ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
 def parameters(**changes):
-    values = dict(loop_gain=21.4, pole_amplifier=18e6, pole_higher=1.4e9,
+    values = dict(loop_gain=21.4, pole_amplifier=18e6, zero_amplifier=1.4e9,
+                  pole_higher=1.4e9,
                   follower_ratio=1.29, r_feedback=654, c_feedback=0.4e-12,
                   c_input=0.16e-12, integrator_unity=150e3, integrator_gain=1800,
                   alc_gm=0.5e-3, alc_range=117e-6, alc_pole=190e3,
@@ -115,6 +188,11 @@ def test_swapped_poles_refused_both_ways():
         parameters(pole_higher=100e6).check()
 
 
+def test_zero_below_amplifier_pole_refused():
+    with pytest.raises(ModelFitError, match="zero swapped"):
+        parameters(zero_amplifier=10e6).check()
+
+
 def test_negative_value_refused():
     with pytest.raises(ModelFitError, match="c_input"):
         parameters(c_input=-0.05e-12).check()
@@ -126,7 +204,8 @@ def test_card_lists_every_parameter():
     card = parameters().card()
     assert card.startswith(".model gumtia_fit gumtia_model")
     assert "+ loop_gain         = 21.4" in card
-    assert card.count("\n+ ") == 16
+    assert "+ zero_amplifier    = 1.4e+09" in card
+    assert card.count("\n+ ") == 17
 
 
 FIGURES = {
@@ -138,15 +217,17 @@ FIGURES = {
     "alcgm":      {"gm_us": 498.0, "pole_khz": 188.0, "high_ua": 114.0},
     "integrator": {"unity_khz": 152.0, "gain_1hz_db": 65.0},
 }
+STAGE = {"pole_hz": 18.2e6, "zero_hz": 1.42e9}
 POLES = {"pole_higher_hz": 1.4e9}
 
 
 def test_derive_takes_the_open_follower_gain():
-    found = derive(FIGURES, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
+    found = derive(FIGURES, STAGE, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
     assert near(found.loop_gain, 12.9 * 1.9 * 0.87)
     assert not near(found.loop_gain, 12.9 * 1.9 * 0.68, 0.1)
     assert near(found.c_input, 161e-15)
     assert near(found.pole_amplifier, 18e6)
+    assert near(found.zero_amplifier, 1.42e9)
     assert near(found.alc_gm, 498e-6)
 
 
@@ -154,7 +235,7 @@ def test_derive_missing_figure_fails():
     figures = {name: dict(values) for name, values in FIGURES.items()}
     del figures["followers"]["afb_open"]
     with pytest.raises(ModelFitError, match="afb_open"):
-        derive(figures, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
+        derive(figures, STAGE, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
 
 
 def test_alc_range_recovered():
@@ -232,8 +313,8 @@ def test_block_figures_missing_or_garbled_fail(tmp_path):
         block_figures(tmp_path / "absent.log", ["a1_db"])
 
 
-def loop_text(loop):
-    return "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(FREQUENCY, loop))
+def response_text(frequency, values):
+    return "".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}\n" for f, v in zip(frequency, values))
 
 
 def write(folder, name, text):
@@ -241,22 +322,41 @@ def write(folder, name, text):
     (folder / name).write_text(text)
 
 
+def write_blocks(folder):
+    loop = response(FREQUENCY, 25, LOOP_POLES, LOOP_ZEROS, LOOP_PAIRS)
+    write(folder, "loop/loop.txt", response_text(FREQUENCY, loop))
+    write(folder, "stage1/a1.txt", response_text(STAGE_FREQUENCY, stage()))
+
+
 def test_fit_blocks_from_files(tmp_path):
-    loop = response(FREQUENCY, 25, [18e6, 280e6, 4.8e9], [600e6], [(3.3e9, 0.57)])
-    write(tmp_path, "loop/loop.txt", loop_text(loop))
+    write_blocks(tmp_path)
     found, poles = fit_blocks(tmp_path, FIGURES)
     assert near(poles["pole_amplifier_hz"], 18e6)
+    assert near(found.zero_amplifier, 1.4e9)
     assert found.noise_flat == 0 and found.noise_loop == 0
 
 
-def test_fit_blocks_garbled_loop_fails(tmp_path):
-    write(tmp_path, "loop/loop.txt", "1e6 2.5e1 -1.0e0\n2e6 2.4e1 nonsense\n")
+@pytest.mark.parametrize("name", ["loop/loop.txt", "stage1/a1.txt"])
+def test_fit_blocks_garbled_response_fails(tmp_path, name):
+    write_blocks(tmp_path)
+    write(tmp_path, name, "1e6 2.5e1 -1.0e0\n2e6 2.4e1 nonsense\n")
     with pytest.raises(ModelError, match="non-numeric"):
         fit_blocks(tmp_path, FIGURES)
 
 
-def test_fit_blocks_missing_loop_fails(tmp_path):
+@pytest.mark.parametrize("name", ["loop/loop.txt", "stage1/a1.txt"])
+def test_fit_blocks_missing_response_fails(tmp_path, name):
+    write_blocks(tmp_path)
+    (tmp_path / name).unlink()
     with pytest.raises(ModelError, match="no such file"):
+        fit_blocks(tmp_path, FIGURES)
+
+
+def test_fit_blocks_stage_without_zero_fails(tmp_path):
+    write_blocks(tmp_path)
+    flat = stage(zeros=(-23e9,))
+    write(tmp_path, "stage1/a1.txt", response_text(STAGE_FREQUENCY, flat))
+    with pytest.raises(ModelError, match="stage fit"):
         fit_blocks(tmp_path, FIGURES)
 
 

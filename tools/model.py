@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import ngspice  # noqa: E402
-from tools.modelfit import ModelFitError, derive, fit_noise, higher_pole  # noqa: E402
+from tools.modelfit import (ModelFitError, amplifier_zero, derive, fit_noise,  # noqa: E402
+                            higher_pole)
 from tools.spice_output import SpiceOutputError, read_figures, read_response  # noqa: E402
 from tools.spice_output import read_waveform  # noqa: E402
 
@@ -179,9 +180,9 @@ def run_blocks(folder, header, netlist):
 def fit_blocks(folder, figures):
     """Parameters from the block benches, with the noise still zero."""
     try:
-        frequency, loop = read_response(folder / "loop" / "loop.txt")
-        poles = higher_pole(frequency, loop)
-        return derive(figures, poles, (0.0, 0.0, 0.0, 0.0)), poles
+        stage = amplifier_zero(*read_response(folder / "stage1" / "a1.txt"))
+        poles = higher_pole(*read_response(folder / "loop" / "loop.txt"))
+        return derive(figures, stage, poles, (0.0, 0.0, 0.0, 0.0)), poles
     except (SpiceOutputError, ModelFitError) as error:
         raise ModelError(str(error)) from error
 
@@ -266,9 +267,12 @@ def report(parameters, poles, figures, model):
         ("loop_bench_t0_db",      figures["loop"]["t0_db"]),
         ("pole_amplifier_mhz",    parameters.pole_amplifier / 1e6),
         ("loop_fit_pa_mhz",       poles["pole_amplifier_hz"] / 1e6),
+        ("zero_amplifier_mhz",    parameters.zero_amplifier / 1e6),
+        ("loop_fit_za_mhz",       poles["zero_amplifier_hz"] / 1e6),
         ("pole_input_mhz",        parameters.pole_input / 1e6),
         ("loop_fit_pin_mhz",      poles["pole_input_hz"] / 1e6),
         ("zero_mhz",              parameters.zero / 1e6),
+        ("loop_fit_z_mhz",        poles["zero_hz"] / 1e6),
         ("pole_higher_mhz",       parameters.pole_higher / 1e6),
         ("follower_ratio",        parameters.follower_ratio),
         ("c_total_ff",            parameters.c_total * 1e15),

@@ -9,13 +9,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from tools.poles import PoleError, describe, fit  # noqa: E402
+from tools.poles import REAL, PoleError, describe, fit  # noqa: E402
 
 PHOTODIODE  = 0.3e-12
 LOOP_ORDER  = 5
 LOOP_FROM   = 2e6
 LOOP_TO     = 20e9
 LOOP_ERROR  = 0.15
+STAGE_ORDER = 3
+STAGE_ZEROS = 2
+STAGE_FROM  = 1e6
+STAGE_TO    = 10e9
+STAGE_ERROR = 0.05
 ALC_SWING   = 0.5
 
 
@@ -45,6 +50,16 @@ def fit_poles(frequency, response, order, zeros=None):
     return entries, result.zeros, result.error
 
 
+def band(frequency, response, start, stop):
+    """The points of a response from START to STOP."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.ndim != 1:
+        raise ModelFitError("fit: frequencies and values differ in shape")
+    kept = (frequency >= start) & (frequency <= stop)
+    return frequency[kept], response[kept]
+
+
 def time_constant(entries):
     """First-order time constant of poles: 1/w for a real one, 1/(Q w) for a pair."""
     total = 0.0
@@ -54,18 +69,61 @@ def time_constant(entries):
     return total
 
 
+def lead_time(zeros):
+    """First-order time constant of zeros in rad/s, negative for a lag.
+
+    Each zero r gives the factor 1 - s/r, so a left-half-plane zero at w
+    leads by 1/w and a right-half-plane one lags by as much.
+    """
+    return float(np.sum(-1 / np.asarray(zeros, dtype=complex)).real)
+
+
+def real_left(zero, name):
+    """Frequency of a zero that must be real and in the left half-plane."""
+    hz = abs(zero) / (2 * math.pi)
+    if abs(zero.imag) > REAL * abs(zero):
+        raise ModelFitError(f"{name}: the zero at {hz / 1e6:.4g} MHz is not real")
+    if zero.real >= 0:
+        raise ModelFitError(f"{name}: the zero at {hz / 1e6:.4g} MHz comes out "
+                            f"negative, in the right half-plane")
+    return hz
+
+
+def amplifier_zero(frequency, gain, order=STAGE_ORDER, zeros=STAGE_ZEROS,
+                   start=STAGE_FROM, stop=STAGE_TO, limit=STAGE_ERROR):
+    """Pole and lead zero of the first stage from its response into the fT doubler.
+
+    The fit has more poles and zeros than these two, for the fold nodes and
+    the fT doubler's input, and keeps the lowest of each. The zero must be
+    real, in the left half-plane and above the pole.
+    """
+    entries, found, error = fit_poles(*band(frequency, gain, start, stop), order, zeros)
+    if error > limit:
+        raise ModelFitError(f"stage fit: error {100 * error:.3g} % over "
+                            f"{100 * limit:.3g} %")
+    if entries[0]["kind"] != "real":
+        raise ModelFitError("stage fit: the lowest pole is not real")
+    if not len(found):
+        raise ModelFitError("stage fit: no zero")
+    pole = entries[0]["hz"]
+    zero = real_left(sorted(found, key=abs)[0], "stage fit")
+    if zero <= pole:
+        raise ModelFitError(f"stage fit: swapped, the zero at {zero / 1e6:.4g} MHz "
+                            f"lies below the pole at {pole / 1e6:.4g} MHz")
+    return {"pole_hz": pole, "zero_hz": zero, "error": error}
+
+
 def higher_pole(frequency, loop, order=LOOP_ORDER, start=LOOP_FROM, stop=LOOP_TO,
                 limit=LOOP_ERROR):
-    """One effective pole for all poles of the main loop above its two low ones.
+    """One effective pole for the main loop above the poles and zeros the model holds.
 
-    The two lowest poles must be real (pA and p_in). The others, pairs and
-    real poles alike, are lumped by their first-order time constants, which
-    keeps the phase that they add near the crossover.
+    The two lowest poles must be real (pA and p_in), and so must the two
+    lowest zeros (z and zA), in the left half-plane. The other poles and
+    zeros, pairs and real ones alike, are lumped by their first-order time
+    constants, a zero's against the poles', which keeps the phase that they
+    add near the crossover.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    kept = (frequency >= start) & (frequency <= stop)
-    entries, _, error = fit_poles(frequency[kept], loop[kept], order)
+    entries, found, error = fit_poles(*band(frequency, loop, start, stop), order)
     if error > limit:
         raise ModelFitError(f"loop fit: error {100 * error:.3g} % over "
                             f"{100 * limit:.3g} %")
@@ -74,9 +132,17 @@ def higher_pole(frequency, loop, order=LOOP_ORDER, start=LOOP_FROM, stop=LOOP_TO
         raise ModelFitError("loop fit: the two lowest poles are not both real")
     if not high:
         raise ModelFitError("loop fit: no pole above the two low ones")
+    found = sorted(found, key=abs)
+    if len(found) < 2:
+        raise ModelFitError(f"loop fit: {len(found)} zeros, expected z and zA")
+    held = [real_left(zero, "loop fit") for zero in found[:2]]
+    lag = time_constant(high) - lead_time(found[2:])
+    if lag <= 0:
+        raise ModelFitError("loop fit: the zeros above z and zA outweigh the "
+                            "higher poles")
     return {"pole_amplifier_hz": low[0]["hz"], "pole_input_hz": low[1]["hz"],
-            "pole_higher_hz": 1 / (2 * math.pi * time_constant(high)),
-            "error": error}
+            "zero_hz": held[0], "zero_amplifier_hz": held[1],
+            "pole_higher_hz": 1 / (2 * math.pi * lag), "error": error}
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +215,7 @@ def fit_noise(frequency, density, transimpedance, loop_unit):
 class Parameters:
     loop_gain:        float
     pole_amplifier:   float
+    zero_amplifier:   float
     pole_higher:      float
     follower_ratio:   float
     r_feedback:       float
@@ -188,6 +255,10 @@ class Parameters:
                 f"poles swapped: pA {self.pole_amplifier / 1e6:.4g} MHz, p_in "
                 f"{self.pole_input / 1e6:.4g} MHz and ph "
                 f"{self.pole_higher / 1e6:.4g} MHz must rise in that order")
+        if not self.zero_amplifier > self.pole_amplifier:
+            raise ModelFitError(
+                f"zero swapped: zA {self.zero_amplifier / 1e6:.4g} MHz must lie "
+                f"above pA {self.pole_amplifier / 1e6:.4g} MHz")
         if self.loop_gain <= 1:
             raise ModelFitError(f"loop gain {self.loop_gain:.4g}, expected over 1")
         return self
@@ -219,12 +290,13 @@ def alc_range(gm, current, swing=ALC_SWING):
     return math.sqrt(low * high)
 
 
-def derive(figures, loop_poles, noise):
+def derive(figures, stage, loop_poles, noise):
     """Model parameters from the block benches' figures.
 
-    FIGURES maps bench to its printed figures; LOOP_POLES is higher_pole()'s
-    result; NOISE is fit_noise()'s (flat, rise, flicker, loop), or zeros
-    for a first card whose noise is yet to be fitted.
+    FIGURES maps bench to its printed figures; STAGE is amplifier_zero()'s
+    result and LOOP_POLES higher_pole()'s; NOISE is fit_noise()'s (flat,
+    rise, flicker, loop), or zeros for a first card whose noise is yet to
+    be fitted.
     """
     def get(bench, name):
         try:
@@ -242,6 +314,7 @@ def derive(figures, loop_poles, noise):
     parameters = Parameters(
         loop_gain        = a1 * a2 * get("followers", "afb_open"),
         pole_amplifier   = get("stage1", "pole_mhz") * 1e6,
+        zero_amplifier   = stage["zero_hz"],
         pole_higher      = loop_poles["pole_higher_hz"],
         follower_ratio   = get("followers", "follower_ratio"),
         r_feedback       = get("fbnet", "rf_ohm"),
