@@ -11,20 +11,10 @@ cpdn    inn   0     0.3p
 cloadp  outp  0     100f
 cloadn  outn  0     100f
 
-* ------------------------------------------------------------------------------
-* fT-doubler current
-* ------------------------------------------------------------------------------
-* A copy of each o2 load on its own source carries the load's current, since
-* the extracted core renames its resistors. The copies draw nothing from vdd.
-eloadp  loadp 0     vdd xdut.o2p 1
-eloadn  loadn 0     vdd xdut.o2n 1
-xloadp  loadp 0     0   sky130_fd_pr__res_high_po w=2 l=5.3
-xloadn  loadn 0     0   sky130_fd_pr__res_high_po w=2 l=5.3
-
 .control
 set num_threads=1
 save vdd vdd#branch inp xdut.xopen.o1p xdut.o1cm xdut.o2p xdut.o2n outp xdut.vint
-save xdut.xopen.vicm eloadp#branch eloadn#branch
+save xdut.xopen.vicm
 tran 10n 10u
 meas tran supply_a avg i(vdd) from=8u to=10u
 meas tran supply_v avg v(vdd) from=8u to=10u
@@ -37,11 +27,8 @@ meas tran o2_v    avg v(xdut.o2p)   from=8u to=10u
 meas tran out_v   avg v(outp)       from=8u to=10u
 meas tran vint_v  avg v(xdut.vint)  from=8u to=10u
 meas tran vicm_v  avg v(xdut.xopen.vicm) from=8u to=10u
-meas tran loadp_a avg i(eloadp)     from=8u to=10u
-meas tran loadn_a avg i(eloadn)     from=8u to=10u
 let o1_drop_v = supply_v - o1_v
 let o2_drop_v = supply_v - o2_v
-let ftd_ua = -(loadp_a + loadn_a) * 1e6
-print mw ma o1_drop_v o2_drop_v ftd_ua
+print mw ma o1_drop_v o2_drop_v
 .endc
 .end
