@@ -33,8 +33,8 @@ xfbbuf  vdd   0     o2p   o2n   fbp   fbn   fbcm  vbn                gumtia_fbbu
 xoutbuf vdd   0     o2p   o2n   outp  outn  vbn                      gumtia_outbuf
 * R_F returns to the inputs, which sit at vicm
 einputs rfdc  0     vicm  0     1
-rfp     fbp   rfdc  650
-rfn     fbn   rfdc  650
+rfp     fbp   rfdc  870
+rfn     fbn   rfdc  870
 coutp   outp  0     100f
 coutn   outn  0     100f
 

@@ -6,23 +6,23 @@
 * ------------------------------------------------------------------------------
 * R_F units
 * ------------------------------------------------------------------------------
-* Four 3.47 kohm units a side make R_F = 867 ohm, a third above the first
+* Four 3.62 kohm units a side make R_F = 904 ohm, 38 % above the first
 * network's since the output load resistor lowers the output follower gain.
-* The 2.85 um width is one the kit characterises, and 29.2 um of body leaves
+* The 2.85 um width is one the kit characterises, and 30.5 um of body leaves
 * the heads 4 % of a unit.
-xrp1    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrp2    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrp3    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrp4    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrn1    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrn2    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrn3    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
-xrn4    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=29.2
+xrp1    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrp2    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrp3    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrp4    inp   fbn   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrn1    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrn2    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrn3    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
+xrn4    inn   fbp   vss   sky130_fd_pr__res_high_po w=2.85 l=30.5
 
 * ------------------------------------------------------------------------------
 * C_F units
 * ------------------------------------------------------------------------------
-* Two 0.14 pF units a side, 0.28 pF with fringe, phantom zero near 0.66 GHz.
+* Two 0.14 pF units a side, 0.28 pF with fringe, phantom zero near 0.63 GHz.
 * The lead resistor on the o1 capacitor gives the margin, so C_F stays small
 * for the input pole and the noise. Bottom plates on the fb side, which the
 * followers drive.

@@ -6,10 +6,11 @@
 * ------------------------------------------------------------------------------
 * Followers
 * ------------------------------------------------------------------------------
-* 0.18 mA at gm/ID 19, gm 3.5 mS, output pole near 4 GHz with 100 fF and the
-* load resistor. Wide for the low Vgs that gives the sinks their room.
-xfp     vdd   o2p   outp  vss  sky130_fd_pr__nfet_01v8_lvt w=28    l=0.15  nf=4   ad=4.06  as=6.09   pd=30.16  ps=45.24
-xfn     vdd   o2n   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=28    l=0.15  nf=4   ad=4.06  as=6.09   pd=30.16  ps=45.24
+* 0.18 mA at gm/ID 16, gm 2.9 mS, output pole near 6 GHz with 100 fF and the
+* load resistor. Kept narrow, since each um of width costs the o2 pole about
+* 0.05 GHz at ss_cold through Cgd and the partly bootstrapped Cgs.
+xfp     vdd   o2p   outp  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
+xfn     vdd   o2n   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
 
 * ------------------------------------------------------------------------------
 * Sinks
@@ -24,8 +25,8 @@ xrn     degn  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
 * ------------------------------------------------------------------------------
 * Output load
 * ------------------------------------------------------------------------------
-* 1.8 kohm across the outputs holds the follower gain at 0.69, against 0.87
-* unloaded, so that R_F is a third larger for the same Zt and the loop's noise
+* 1.8 kohm across the outputs holds the follower gain at 0.66, against 0.87
+* unloaded, so that R_F is 38 % larger for the same Zt and the loop's noise
 * falls with it. It carries no DC current, and gm R of the followers holds
 * over corners since the bias is constant-gm on res_high_po.
 xrl     outp  outn  vss   sky130_fd_pr__res_high_po w=1 l=4.6

@@ -9,7 +9,7 @@ NAME = "gumtia_fbnet"
 # Sizes
 # ------------------------------------------------------------------------------
 RES_W       = 2.85
-RES_L       = 29.2
+RES_L       = 30.5
 RES_PITCH   = 3.50
 RES_ORDER   = "PNNPPNNP"
 STRIP       = 2.00
