@@ -9,17 +9,21 @@ GUMTIA is a differential transimpedance amplifier for a photodiode receiver at
 400 Mb/s, built from the 1.8 V devices, res_high_po resistors and
 cap_mim_m3_1 capacitors of SKY130. It turns the complementary currents of a
 differential photodiode into an output voltage difference with 64 dBohm of
-transimpedance and 395 MHz of bandwidth at typical conditions, and cancels up
+transimpedance and 355 MHz of bandwidth at typical conditions, and cancels up
 to 50 uA of ambient light on either input with a slow integrating loop. It
-draws 6.85 mW from 1.8 V.
+draws 6.18 mW from 1.8 V.
 
 A PMOS-input folded-cascode first stage drives an fT-doubler second stage.
 Two pairs of lvt source followers take the second stage's output, one driving
 the cross-coupled R_F parallel C_F network back to the inputs, the other the
 outputs. C_F places the phantom zero that sets the damping of the closed
-loop. The ambient-light loop integrates the output difference and steers a
-degenerated PMOS pair folded into current sinks on the inputs. A
-beta-multiplier bias cell with a start-up circuit sets every current.
+loop, with a lead resistor on the first stage's capacitor. A resistor across
+the outputs sets the output follower gain, so that R_F is larger for the same
+transimpedance and the noise lower. The ambient-light loop integrates the
+output difference, and a degenerated PMOS pair drives degenerated current
+sinks on the inputs through a filtered fold. A beta-multiplier bias cell with
+a start-up circuit sets every current, and a floor in it holds the
+fT doubler's current at every corner.
 
 The figure shows the blocks and the main nets.
 
@@ -43,7 +47,7 @@ The table lists the pins of the subcircuit ``gumtia`` in ``cells/gumtia.sp``.
 ======  =========  ============================================================
 Pin     Direction  Function
 ======  =========  ============================================================
-inp     input      photodiode current input, DC level set inside near 0.65 V
+inp     input      photodiode current input, DC level set inside near 0.64 V
 inn     input      complementary photodiode current input
 outp    output     output, rises with current into inp
 outn    output     complementary output
@@ -71,8 +75,9 @@ Ambient current, either input    0               50      uA
 
 The five corners of the sign-off are tt (1.80 V, 27 C), ss_cold (1.62 V,
 -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
-105 C). ``make crossings`` adds four crossings of those ranges, given in the
-design notes.
+105 C). ``make crossings`` adds the twelve other combinations of ss and ff
+devices, 1.62 and 1.98 V, -40 and 105 C, and low and high passives. Every
+binding row is met at all sixteen, as given in the design notes.
 
 4 Electrical characteristics
 ============================
@@ -90,29 +95,37 @@ from their schematics. The bench that makes each figure is named in
 ========================================  =========  =========  =========  ======  ===========================
 Parameter                                 Min        Typ (tt)   Max        Unit    Source
 ========================================  =========  =========  =========  ======  ===========================
-Transimpedance at 1 MHz                   62.48      64.16      65.55      dBohm   extracted, ac
--3 dB bandwidth                           258.9      395.0      496.4      MHz     extracted, ac
-Peaking                                   0.00       0.35       0.44       dB      extracted, ac
-Main loop phase margin                    55.3       58.6       66.5       deg     extracted, loop
-Input noise current, 1 to 200 MHz         76.7       92.9       117.6      nA rms  extracted, noise
-Eye opening, PRBS7 at 400 Mb/s            94.8       95.7       99.7       %       extracted, eye
-Offset 20 us after a 50 uA step                      1.90       2.13       mV      extracted, dcstep, 10 samples
-ALC loop phase margin                     71.4       71.9       73.5       deg     extracted, alcloop
-o1 common-mode loop phase margin          69.7       74.6       79.4       deg     extracted, cmfb
-Input common-mode loop phase margin       82.7       87.2       92.6       deg     extracted, cmfb
-Integrator phase margin                   77.3       81.2       83.6       deg     schematic, integ
-Supply power                                         6.85                  mW      extracted, power, tt only
-Start-up settling, 1 us supply ramp       2.40       4.07       6.24       us      extracted, startup
-Recovery from a forced dead state         0.09       0.18       0.36       us      extracted, collapse
+Transimpedance at 1 MHz                   62.41      64.00      65.42      dBohm   extracted, ac
+-3 dB bandwidth                           266.5      355.3      449.5      MHz     extracted, ac
+Peaking                                   0.13       0.19       0.19       dB      extracted, ac
+Main loop phase margin                    64.3       64.7       66.1       deg     extracted, loop
+Input noise current, 1 to 200 MHz         61.9       74.2       89.0       nA rms  extracted, noise
+Eye opening, PRBS7 at 400 Mb/s            93.9       94.3       98.8       %       extracted, eye
+Offset 20 us after a 50 uA step                      1.46       1.75       mV      extracted, dcstep, sign-off row, 10 samples
+Offset 20 us after a 50 uA step                      2.59       3.06       mV      extracted, make mismatch, 100 samples, worst
+Offset, mean plus 3 sigma                            2.59       3.03       mV      extracted, make mismatch, 100 samples
+ALC loop phase margin                     71.2       72.1       73.3       deg     extracted, alcloop
+o1 common-mode loop phase margin          69.7       74.5       79.6       deg     extracted, cmfb
+Input common-mode loop phase margin       82.4       86.9       89.0       deg     extracted, cmfb
+Integrator phase margin                   76.6       80.7       83.2       deg     extracted, integ
+Supply power, nominal                                6.18                  mW      extracted, power, tt only
+Supply power, mean plus 3 sigma                      6.90                  mW      extracted, make mismatch, 30 samples
+Start-up settling, 1 us supply ramp       3.77       5.81       8.31       us      extracted, startup
+Recovery from a forced dead state         0.09       0.19       0.31       us      extracted, collapse
 Bit errors, power-up with 20 uA ambient   0          0          0          bits    extracted, link, 254 bits
 ========================================  =========  =========  =========  ======  ===========================
 
 The bandwidth is lowest at ss_hot, where R_F, the o1 capacitor and the bias
-resistor are all high, and the noise highest at ff_hot. The step offset is
-the largest of ten mismatch samples at each corner, with the step into each
-input in turn. With the 100 us ramp every corner is settled by the end of the
-ramp. The specification's stretch figures, 300 MHz of bandwidth and 90 nA of
-noise, are missed at ss_hot and ff_hot.
+resistor are all high, and the noise highest at ff_hot. The sign-off row's
+step offset is the largest of ten mismatch samples at each corner, with the
+step into each input in turn. ``make mismatch`` runs 100 samples at tt and
+ss_cold, whose worst and mean plus 3 sigma are the offset's maximum; its
+30 power samples at tt give 6.74 mW at worst and 6.90 mW at mean plus 3 sigma.
+The integrator bench runs the integrator from its schematic on the whole
+receiver's outputs with the core extracted. With the 100 us ramp every corner
+is settled by the end of the ramp. The specification's stretch noise figure,
+90 nA, is met at every corner; its stretch bandwidth, 300 MHz, is missed at
+ss_hot with 266.5 MHz.
 
 4.2 Behavioural model
 ---------------------
@@ -126,17 +139,17 @@ and compares the model's -3 dB bandwidth with the transistors', both from
 Corner     Model BW     Transistor BW     Difference   Model Zt
            (MHz)        (MHz)             (%)          (dBohm)
 =========  ===========  ================  ===========  ============
-tt         385.8        395.0             2.3          64.26
-ss_cold    379.9        395.4             3.9          65.02
-ss_hot     256.8        258.9             0.8          65.68
-ff_cold    486.7        496.4             2.0          62.56
-ff_hot     346.1        344.7             0.4          63.08
+tt         354.5        355.3             0.24         64.08
+ss_cold    337.6        341.5             1.15         65.02
+ss_hot     266.5        266.5             0.01         65.51
+ff_cold    449.5        449.6             0.02         62.48
+ff_hot     384.6        382.1             0.66         62.92
 =========  ===========  ================  ===========  ============
 
 The specification asks for agreement within 10 % and a model bandwidth of at
 least 200 MHz at every corner. The model's input noise over 1 to 200 MHz lies
-between 0.2 nA under and 6.4 nA over the transistors', and its output noise
-from 1 MHz to 10 GHz 8 to 11 % under theirs. Its parameters, their sources
+between 0.5 nA under and 4.4 nA over the transistors', and its output noise
+from 1 MHz to 10 GHz 12 to 16 % under theirs. Its parameters, their sources
 and the noise comparison are in section 9 of the design notes.
 
 4.3 Bit-error rate estimate
@@ -157,24 +170,22 @@ the results of ``make eyes``.
 =======  ============  ==============  ====  ============  ===================  ================
 Corner   Opening (mV)  Noise (uV rms)  Q     BER estimate  Sensitivity (uA pp)  Q at sensitivity
 =======  ============  ==============  ====  ============  ===================  ================
-tt       30.20         811.9           18.6  1.8e-77       7.57                 7.034
-ss_cold  33.50         742.9           22.5  7.0e-113      6.24                 7.035
-ss_hot   36.03         823.8           21.9  2.7e-106      6.43                 7.034
-ff_cold  24.19         670.8           18.0  5.5e-73       7.80                 7.035
-ff_hot   25.66         799.7           16.0  3.1e-58       8.77                 7.034
+tt       29.48         590.9           24.9  1.2e-137      5.64                 7.034
+ss_cold  33.31         533.6           31.2  3.1e-214      4.51                 7.035
+ss_hot   35.44         642.6           27.6  1.0e-167      5.10                 7.035
+ff_cold  23.83         503.1           23.7  2.6e-124      5.94                 7.035
+ff_hot   25.33         643.9           19.7  2.1e-86       7.15                 7.034
 =======  ============  ==============  ====  ============  ===================  ================
 
 The noise band to 10 GHz takes in the wideband noise of o2 and the followers,
-which a limiting amplifier of finite bandwidth would cut. At tt the model's
-output noise is 157.1 uV rms up to 200 MHz and 549.3 uV up to 1 GHz, from
-the same noise deck run over those bands, against 811.9 uV up to 10 GHz. The
-model's output noise is 8 to 11 % under the transistors' from 1 MHz to
-10 GHz (section 4.2), so on the transistors' noise Q would be about 10 %
-lower and the sensitivity about 10 % higher.
+which a limiting amplifier of finite bandwidth would cut. The model's
+output noise is 12 to 16 % under the transistors' from 1 MHz to 10 GHz
+(section 4.2), so on the transistors' noise Q would be about 15 % lower and
+the sensitivity about 15 % higher.
 
-Under the PRBS7 pattern of the eye bench at tt the model opens 32.30 mV
-against the transistors' 31.98 mV (+1.0 %), 95.2 % of its swing against
-95.7 %, and swings 38.01 mV peak-to-peak against 38.90 mV (-2.3 %), with the
+Under the PRBS7 pattern of the eye bench at tt the model opens 31.56 mV
+against the transistors' 31.28 mV (+0.9 %), 94.5 % of its swing against
+94.3 %, and swings 36.85 mV peak-to-peak against 37.17 mV (-0.9 %), with the
 core extracted.
 
 5 Typical curves
@@ -228,19 +239,19 @@ receives a photocurrent from a source of 0.3 pF, the two in antiphase about
 a common mean. Two photodiodes, or the two halves of a split one, with their
 anodes on inp and inn and their cathodes on a positive bias such as vdd,
 give that drive, and the receiver sinks their mean current. The inputs sit
-at 0.65 V at tt, 0.33 V at ss_cold and 0.96 V at ff_hot, so cathodes on vdd
-see 1.15, 1.29 and 1.02 V of reverse bias there.
+at 0.64 V at tt, 0.32 V at ss_cold and 0.81 V at ff_hot, so cathodes on vdd
+see 1.16, 1.30 and 1.17 V of reverse bias there.
 
 Ambient light raises the mean current of an input. The ambient-light loop
-takes up to 50 uA on either input, settles within about 8 us of a step at tt
+takes up to 50 uA on either input, settles within about 7 us of a step at tt
 (read from the step curve of section 5) and leaves an offset of at most
-2.13 mV at the outputs 20 us after it. Its crossover lies
-between 44 and 77 kHz over the corners (alcloop bench), so patterns with
+3.06 mV at the outputs 20 us after it in 100 mismatch samples. Its crossover
+lies between 43 and 81 kHz over the corners (alcloop bench), so patterns with
 long runs of equal bits, such as PRBS15, pass with little baseline wander
 (section 4.3).
 
-The outputs sit at 0.70 V at tt, 0.36 V at ss_cold and 1.04 V at ff_hot, and
-drive 100 fF each. They are meant for a limiting amplifier on the same die,
+The outputs sit at 0.75 V at tt, 0.40 V at ss_cold and 0.95 V at ff_hot, and
+drive 100 fF each, with 1.8 kohm across them inside the block. They are meant for a limiting amplifier on the same die,
 which is not part of this block and is not characterised here.
 
 7 Layout
@@ -255,14 +266,15 @@ Cell           Size (um)     Area (um2)  Matching
 =============  ============  ==========  ==================================================
 gumtia_stage1  100.0 x 83.8  8377        input pair in 16 fingers ABBA ABBA with dummies,
                                          sinks and cascodes mirrored about the axis, o1
-                                         capacitor split into two cross-connected plates
+                                         capacitor split into two cross-connected plates,
+                                         each with its lead resistor
 gumtia_ftd     49.5 x 24.2   1196        one lvt row in common-centroid periods,
                                          neutralising fingers inside the outer drains
-gumtia_fbnet   33.0 x 59.3   1956        R_F units P N N P P N N P at the kit's 2.85 um
+gumtia_fbnet   33.0 x 63.6   2098        R_F units P N N P P N N P at the kit's 2.85 um
                                          width, C_F plates two a side in common centroid
 =============  ============  ==========  ==================================================
 
-The core covers 11,529 um2. The bias cell, the followers, the integrator and
+The core covers 11,671 um2. The bias cell, the followers, the integrator and
 the transconductor are not drawn. Their wiring to the core is an estimate of
 0.15 fF/um over the planned floorplan (``cells/gumtia_wires.sp``).
 
@@ -275,12 +287,13 @@ The following are not characterised, or only in part.
   bit-error rate of section 4.3 is a Gaussian estimate from the model's eye
   and the model's ``.noise``.
 - Mismatch beyond the step bench, which runs ten samples a corner in sign-off
-  and a hundred at tt and ss_cold in ``make mismatch``.
+  and a hundred at tt and ss_cold in ``make mismatch``, and the power bench,
+  with 30 samples at tt there.
 - The blocks that are not drawn (bias, followers, integrator, transconductor)
   and the routes between all cells, which carry estimated wire loads.
-- The o2 pole of the fT doubler's own row at ss_cold, 4.42 GHz against
-  4.5 GHz with Magic's extraction of the neutralising devices.
-- The crossing ff, 1.62 V, 105 C with high passives, where the bandwidth is
-  170.2 MHz and the noise 140.1 nA (``make crossings``).
+- The o2 pole of the fT doubler's own row at ss_cold, 4.18 GHz against
+  4.5 GHz with Magic's extraction of the neutralising devices, and 4.72 GHz
+  with their drains set to their own strips.
+- The stretch bandwidth of 300 MHz, 266.5 MHz at ss_hot.
 - Supply rejection, linearity at large signals, overload recovery beyond the
   50 uA ambient step, and electrostatic discharge protection.

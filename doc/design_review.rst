@@ -117,3 +117,42 @@ DR20  minor      MIM plates of 32 to 45 um        plates split into units of at 
 DR21  minor      R_F a quarter contact heads      four units a side of w = 2.85    ``lvs`` of gumtia_fbnet         heads 5 % of a unit
                                                   and l = 21.7 um
 ====  =========  ===============================  ===============================  ==============================  ===============================
+
+4 Findings of the review of the drawn core and the model
+=========================================================
+
+The receiver with its core drawn and extracted and its model was reviewed
+once it signed off at the five corners, with runs at points of the ranges
+beyond them and longer mismatch runs. The table gives each finding, the fix
+and the run that covers it, with its result from the final runs named in
+``doc/design_notes.rst`` (core extracted).
+
+====  =========  ===============================  ===============================  ==============================  ===============================
+ID    Severity   Failing case                     Fix                              Covered by                      Result
+====  =========  ===============================  ===============================  ==============================  ===============================
+DR22  serious    ff, 105 C, high passives: o2     vicm is the lower of the PMOS    ``make crossings`` at sixteen   o2 drop 0.297 V at the least,
+                 drop 0.17 V, fT doubler at       replica level and a floor one    points, o2 drop and fT-doubler  fT doubler 0.51 mA there;
+                 303 uA, 170 and 177 MHz,         follower-replica Vgs under a     current at each (design notes   205 MHz and 97.9 nA at that
+                 140 and 137 nA at either         constant-gm drop, set by a       7.2 and 7.7)                    point; every binding row met
+                 supply                           clamp in the bias cell                                           at all sixteen points
+DR23  serious    power 6.82 to 7.37 mW under      output followers at half the     ``make powerbudget``, ``make    6.18 mW nominal; worst of 30
+                 mismatch, 4 of 10 samples over   current on degenerated sinks,    mismatch`` with 30 power        samples 6.74 mW, mean plus 3
+                 7 mW                             a load resistor across the       samples at tt                   sigma 6.90 mW
+                                                  outputs
+DR24  serious    ALC path 43.9 nA of 117.6 at     pair mirrored into the sinks     ``make noisebudget`` at         ALC 24.5 nA (7.6 %); noise
+                 ff_hot; sink degeneration        through fold resistors and a     ff_hot, ``noise.in_rms_na`` at  89.0 nA at ff_hot, 84.5 at
+                 carried the pair's current       180 kHz gate filter, 3.8 kohm    every corner                    ss_hot; stretch 90 nA met
+                                                  on the sinks alone; R_F raised
+                                                  38 % behind the output load
+DR25  minor      documents quoted the step        datasheet and README give the    the datasheet's electrical      100 samples: 3.06 mV worst,
+                 offset from ten samples          longest run's worst and mean     table                           3.03 mV mean plus 3 sigma
+                                                  plus 3 sigma, and label the                                      (ss_cold); 10-sample row
+                                                  ten-sample figure as the row's                                   1.75 mV
+DR26  minor      a diode named as the first       diode-connected devices listed   ``make margins``                stage-1 smallest 86 mV over the
+                 stage's smallest margin          apart                                                            corners (xamp.xsb, ss_hot), 46
+                                                                                                                   mV at ss, 1.62 V, 105 C, low
+                                                                                                                   passives; diodes apart
+DR27  minor      integrator bench inputs at       bench reads the whole            ``integ.pm_deg``, its printed   inputs at 0.40 V (ss_cold) to
+                 VDD - 1.0 V, not the outputs'    receiver's outputs at each       ``input_v``                     0.95 V (ff_hot); 76.6 deg
+                 level                            corner                                                           worst (ff_hot)
+====  =========  ===============================  ===============================  ==============================  ===============================

@@ -3,19 +3,23 @@
 GUMTIA is a differential shunt-shunt transimpedance amplifier for SKY130, the
 receiver front end of a plastic-optical-fibre link. It turns the complementary
 photocurrents of a photodiode into a differential voltage with 64 dBohm of
-transimpedance and 395 MHz of bandwidth at typical conditions (259 MHz at
-the slow hot corner), and cancels up to 50 uA of ambient light. It uses only 1.8 V devices, res_high_po resistors and
-cap_mim_m3_1 capacitors, runs from 1.62 to 1.98 V and from -40 to 105 C, and
-has no logic, clock or trim.
+transimpedance and 355 MHz of bandwidth at typical conditions (267 MHz at the
+slow hot corner), and cancels up to 50 uA of ambient light. It uses only
+1.8 V devices, res_high_po resistors and cap_mim_m3_1 capacitors, runs from
+1.62 to 1.98 V and from -40 to 105 C, draws 6.18 mW at typical conditions,
+and has no logic, clock or trim.
 
-A PMOS-input folded-cascode first stage sets the dominant pole. An fT-doubler
-second stage with Cgd-neutralising devices follows, whose reference gates sit
-at the first-stage common mode. Two nfet_01v8_lvt source followers take its
-output, one closing the cross-coupled R_F parallel C_F feedback, the other
-driving the outputs. C_F places the phantom zero that sets the damping. An
-integrator and a degenerated transconductor sink the DC photocurrent, two
-common-mode loops hold the first-stage output and the input level, and a
-constant-gm beta multiplier with start-up biases every block.
+A PMOS-input folded-cascode first stage sets the dominant pole, with a lead
+resistor on each plate of its capacitor. An fT-doubler second stage with
+Cgd-neutralising devices follows, whose reference gates sit at the
+first-stage common mode. Two nfet_01v8_lvt source followers take its output,
+one closing the cross-coupled R_F parallel C_F feedback, the other driving
+the outputs through a load resistor that sets their gain, so that R_F is
+large and the noise low. C_F places the phantom zero that sets the damping.
+An integrator and a degenerated transconductor, mirrored into filtered
+sinks, take the DC photocurrent, two common-mode loops hold the first-stage
+output and the input level, and a constant-gm beta multiplier with start-up
+biases every block and holds a floor under the fT doubler's current.
 
 ```
                   o1cm ┌──────────────── vcm1 (bias)
@@ -37,30 +41,33 @@ the bias, the followers and the ALC blocks are simulated from their
 schematics, and the routes between cells carry estimated wire loads. Every
 figure below is from one run of `signoff run signoff/gumtia.toml` over the
 five corners of the specification (tt 1.80 V 27 C; ss 1.62 V -40 C and 105 C
-with high passives; ff 1.98 V -40 C and 105 C with low passives). The last
-two rows judge the behavioural model against the transistors. The datasheet,
-`doc/datasheet.rst`, gives the same figures with their minimum, typical and
-maximum, the model's PRBS15 eyes and bit-error estimate, and the curves.
+with high passives; ff 1.98 V -40 C and 105 C with low passives), unless its
+source names `make mismatch`. The model rows judge the behavioural model
+against the transistors. The datasheet, `doc/datasheet.rst`, gives the same
+figures with their minimum, typical and maximum, the model's PRBS15 eyes and
+bit-error estimate, and the curves.
 
 | row | limit | worst | at | tt | source |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz | 62 to 66 dBohm | 62.48 / 65.55 dBohm | ff_cold / ss_hot | 64.16 dBohm | extracted core, `signoff run` |
-| -3 dB bandwidth | at least 200 MHz (stretch 300) | 258.9 MHz | ss_hot | 395.0 MHz | extracted core, `signoff run` |
-| peaking | at most 3 dB | 0.44 dB | ss_cold | 0.35 dB | extracted core, `signoff run` |
-| main loop phase margin | at least 50 deg | 55.3 deg | ss_cold | 58.6 deg | extracted core, `signoff run` |
-| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 117.6 nA | ff_hot | 92.9 nA | extracted core, `signoff run` |
-| eye opening, 400 Mb/s PRBS7 | at least 60 % | 94.8 % | ff_hot | 95.7 % | extracted core, `signoff run` |
-| offset 20 us after a 50 uA step into either input, 10 mismatch samples | at most 15 mV | 2.1 mV | ss_cold | 1.9 mV | extracted core, `signoff run` |
-| ALC loop phase margin | at least 50 deg | 71.4 deg | ff_hot | 71.9 deg | extracted core, `signoff run` |
-| o1 common-mode loop phase margin | at least 50 deg | 69.7 deg | ff_cold | 74.6 deg | extracted core, `signoff run` |
-| input common-mode loop phase margin | at least 50 deg | 82.7 deg | ss_cold | 87.2 deg | extracted core, `signoff run` |
-| integrator phase margin | at least 50 deg | 77.3 deg | ff_hot | 81.2 deg | schematic (the integrator is not drawn), `signoff run` |
-| power at typical | at most 7 mW | | | 6.85 mW | extracted core, `signoff run` |
-| start-up settling, 1 us and 100 us ramps | at most 10 us | 6.2 us | ss_cold, 1 us | 4.1 us | extracted core, `signoff run` |
-| recovery from a forced dead state | at most 10 us (own row) | 0.36 us | ss_cold | 0.18 us | extracted core, `signoff run` |
+| transimpedance at 1 MHz | 62 to 66 dBohm | 62.41 / 65.42 dBohm | ff_cold / ss_hot | 64.00 dBohm | extracted core, `signoff run` |
+| -3 dB bandwidth | at least 200 MHz (stretch 300) | 266.5 MHz | ss_hot | 355.3 MHz | extracted core, `signoff run` |
+| peaking | at most 3 dB | 0.19 dB | tt | 0.19 dB | extracted core, `signoff run` |
+| main loop phase margin | at least 50 deg | 64.3 deg | ff_cold | 64.7 deg | extracted core, `signoff run` |
+| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 89.0 nA | ff_hot | 74.2 nA | extracted core, `signoff run` |
+| eye opening, 400 Mb/s PRBS7 | at least 60 % | 93.9 % | ss_cold | 94.3 % | extracted core, `signoff run` |
+| offset 20 us after a 50 uA step into either input, sign-off row, 10 mismatch samples | at most 15 mV | 1.75 mV | ss_cold | 1.46 mV | extracted core, `signoff run` |
+| offset as above, 100 mismatch samples, worst and mean plus 3 sigma | at most 15 mV | 3.06 / 3.03 mV | ss_cold | 2.59 / 2.59 mV | extracted core, `make mismatch` |
+| ALC loop phase margin | at least 50 deg | 71.2 deg | ff_cold | 72.1 deg | extracted core, `signoff run` |
+| o1 common-mode loop phase margin | at least 50 deg | 69.7 deg | ff_cold | 74.5 deg | extracted core, `signoff run` |
+| input common-mode loop phase margin | at least 50 deg | 82.4 deg | ss_cold | 86.9 deg | extracted core, `signoff run` |
+| integrator phase margin | at least 50 deg | 76.6 deg | ff_hot | 80.7 deg | integrator schematic on the receiver with the core extracted, `signoff run` |
+| power at typical, nominal | at most 7 mW | | | 6.18 mW | extracted core, `signoff run` |
+| power at typical, 30 mismatch samples, worst and mean plus 3 sigma | at most 7 mW | | | 6.74 / 6.90 mW | extracted core, `make mismatch` |
+| start-up settling, 1 us and 100 us ramps | at most 10 us | 8.31 us | ss_cold, 1 us | 5.81 us | extracted core, `signoff run` |
+| recovery from a forced dead state | at most 10 us (own row) | 0.31 us | ss_cold | 0.19 us | extracted core, `signoff run` |
 | link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 | extracted core, `signoff run` |
-| model -3 dB bandwidth | at least 200 MHz | 256.8 MHz | ss_hot | 385.8 MHz | model, parameters from the extracted core's block benches, `signoff run` |
-| model bandwidth against the transistors' | at most 10 % | 3.9 % | ss_cold | 2.3 % | model and extracted core, `signoff run` |
+| model -3 dB bandwidth | at least 200 MHz | 266.5 MHz | ss_hot | 354.5 MHz | model, parameters from the extracted core's block benches, `signoff run` |
+| model bandwidth against the transistors' | at most 10 % | 1.15 % | ss_cold | 0.24 % | model and extracted core, `signoff run` |
 
 Each drawn cell also has its own configuration with one row on the cell
 alone, on its real next stage. The table gives them, from `signoff run` of
@@ -68,22 +75,27 @@ each.
 
 | cell | size | row | result |
 |---|---|---|---|
-| gumtia_stage1 | 100.0 x 83.8 um, 8377 um2 | GBW 165 to 310 MHz | 192.4 MHz at ss_cold to 267.6 MHz at ff_hot, extracted |
-| gumtia_ftd | 49.5 x 24.2 um, 1196 um2 | o2 pole at least 4.5 GHz | 4.42 GHz at ss_cold, extracted (pending, tool row) |
-| gumtia_fbnet | 33.0 x 59.3 um, 1956 um2 | phantom zero 400 to 1000 MHz | 0.61 GHz at tt, extracted |
+| gumtia_stage1 | 100.0 x 83.8 um, 8377 um2 | GBW 165 to 310 MHz | 211.2 MHz at ss_cold to 299.4 MHz at ff_hot, extracted |
+| gumtia_ftd | 49.5 x 24.2 um, 1196 um2 | o2 pole at least 4.5 GHz | 4.18 GHz at ss_cold, extracted (pending, tool row) |
+| gumtia_fbnet | 33.0 x 63.6 um, 2098 um2 | phantom zero 400 to 1000 MHz | 465 MHz at ss_hot to 867 MHz at ff_cold, extracted |
 
 The receiver's sign-off ends SIGNOFF PASS, as do those of gumtia_stage1 and
 gumtia_fbnet. That of gumtia_ftd ends SIGNOFF OPEN on its o2 pole row, a
-`tool:` row of `signoff/pending`.
+`tool:` row of `signoff/pending`: Magic gives each neutralising device the
+whole o2 diffusion, and with their drains set to their own strips the row
+reads 4.72 GHz.
 
-The core covers 11,529 um2 and is drawn in `doc/core_layout.png`, made by
-`make picture` from the built GDS. The stretch rows are missed (258.9 MHz at
-ss_hot and 117.6 nA at ff_hot) and gate nothing. `make crossings` runs every
-row at the four crossings of the ranges as well; one crossing (ff, 1.62 V,
-105 C with high passives) misses the bandwidth, model bandwidth and noise
-rows, and stands in `signoff/pending` with its figures. The design notes (`doc/design_notes.rst`)
-hold the crossings, the 100-sample mismatch run, the saturation margins and
-the wire-load sweep, and `doc/design_review.rst` the review findings with
+The core covers 11,671 um2 and is drawn in `doc/core_layout.png`, made by
+`make picture` from the built GDS. The stretch noise row is met at every
+corner (89.0 nA at ff_hot); the stretch bandwidth row is missed (266.5 MHz
+at ss_hot) and gates nothing. `make crossings` runs every row at the twelve
+other combinations of ss and ff devices, 1.62 and 1.98 V, -40 and 105 C, and
+low and high passives, and every binding row is met at all sixteen points
+(bandwidth 205 MHz at least, noise 97.9 nA at most, main-loop margin
+56.4 degrees at least). The design notes (`doc/design_notes.rst`) hold the
+crossings, the o2 drop and fT-doubler current at every point, the noise
+budget and power table by block, the mismatch runs, the saturation margins
+and the wire-load sweep, and `doc/design_review.rst` the review findings with
 their runs.
 
 The curves of the datasheet (transimpedance at the five corners, noise
@@ -126,7 +138,7 @@ the drawn core builds the layout first, and the model where a bench runs it.
 | `make eyes` | the model's PRBS15 eyes, bit-error estimate and sensitivity at the five corners, its PRBS7 eye against the transistors', and their two PNG curves |
 | `make layout` | the GDS of the drawn core under `build/gds/` |
 | `make picture` | `doc/core_layout.png` from the built GDS, through KLayout's Python module (`$PYTHON_EXE`) |
-| `make crossings` | every row at the five corners and the four crossings, `crossings/gumtia_crossings.toml` |
+| `make crossings` | every row at the five corners and the twelve crossings, `crossings/gumtia_crossings.toml` |
 | `make margins` | the smallest Vds - Vdsat of each block at every corner and crossing, and that of the diode-connected devices in a table of their own |
 | `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold, and the power bench with 30 at tt |
 | `make noisebudget CORNER=ff_hot` | the input-referred noise of each block and of the largest devices at one corner, from a per-device `.noise` summary |
@@ -151,7 +163,7 @@ need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 | `crossings/` | the configuration that adds the crossings of the ranges to the corners |
 | `benches/` | the ngspice decks, the eye and link scripts and the PRBS7 stimulus |
 | `model/` | the Verilog-A behavioural model |
-| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers, the model bench and its fit, the eye decoding and estimates, the saturation margins, the noise budget, the curves |
+| `tools/` | device sweeps, gm/ID tables, pole finder, PRBS generator, ngspice readers, the model bench and its fit, the eye decoding and estimates, the saturation margins, the noise and power budgets, the curves |
 | `signoff/` | the receiver's configuration, one for each drawn cell, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their input cases and the planted faults |
 | `doc/` | the datasheet, design notes, the plan review table, the device tables and the curves |
