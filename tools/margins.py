@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -12,6 +11,7 @@ from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import ngspice  # noqa: E402
+from tools import command_bench  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
 from tools.worst import worst  # noqa: E402
 
@@ -526,12 +526,7 @@ def corner_table(results):
 # ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Saturation margins of every MOS.")
-    parser.add_argument("--top", type=Path, help="top level, its .include lines dropped")
-    parser.add_argument("--wires", type=Path, help="wire loads, included as they are")
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    command_bench.add_arguments(parser, top=True)
     parser.add_argument("--table", type=Path, nargs="+", metavar="FILE",
                         help="margins.txt of several corners; prints an RST table")
     args = parser.parse_args(argv)
@@ -539,11 +534,9 @@ def main(argv=None):
         if args.table:
             print(corner_table([read_result(path) for path in args.table]))
             return 0
-        missing = [name for name in ("top", "wires", "header", "netlist", "dir")
-                   if getattr(args, name) is None]
-        if missing:
-            raise MarginError(f"no {', '.join(missing)}: give --{missing[0]} or "
-                              f"run under signoff")
+        unset = command_bench.missing(args, command_bench.TOP + command_bench.NETLIST)
+        if unset:
+            raise MarginError(unset)
         rows = measure(args.top, args.wires, args.header, args.netlist, args.dir,
                        args.corner)
         print(format_figures(rows))

@@ -2,7 +2,6 @@
 # model.py  Model parameters from block benches, model against transistors
 # ==============================================================================
 import argparse
-import os
 import re
 import sys
 from dataclasses import replace
@@ -13,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from tools import ngspice  # noqa: E402
+from tools import command_bench  # noqa: E402
 from tools.modelfit import (ModelFitError, amplifier_zero, derive, fit_noise,  # noqa: E402
                             higher_pole)
 from tools.spice_output import SpiceOutputError, read_figures, read_response  # noqa: E402
@@ -294,17 +294,12 @@ def main(argv=None):
                                      "benches, and the model's bandwidth against "
                                      "the transistors'.")
     parser.add_argument("--osdi", type=Path, default=ROOT / "build" / "gumtia.osdi")
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    command_bench.add_arguments(parser, top=False)
     args = parser.parse_args(argv)
     try:
-        missing = [name for name in ("header", "netlist", "dir")
-                   if getattr(args, name) is None]
-        if missing:
-            raise ModelError(f"no {', '.join(missing)}: give --{missing[0]} or "
-                             f"run under signoff")
+        unset = command_bench.missing(args, command_bench.NETLIST)
+        if unset:
+            raise ModelError(unset)
         if not args.osdi.is_file():
             raise ModelError(f"{args.osdi}: no compiled model, run make model")
         figures = run_blocks(args.dir, args.header, args.netlist)

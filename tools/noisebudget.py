@@ -3,13 +3,13 @@
 # ==============================================================================
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import ngspice  # noqa: E402
+from tools import command_bench  # noqa: E402
 from tools.margins import Device, NetlistError, top_text  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
 
@@ -226,21 +226,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Input-referred noise by block and device.")
     parser.add_argument("--bench", type=Path, default=Path("benches/noise.sp"),
                         help="noise bench whose circuit and source are taken")
-    parser.add_argument("--top", type=Path, help="top level, its .include lines dropped")
-    parser.add_argument("--wires", type=Path, help="wire loads, included as they are")
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    command_bench.add_arguments(parser, top=True)
     parser.add_argument("--largest", type=int, default=LARGEST,
                         help="devices listed by their own noise")
     args = parser.parse_args(argv)
     try:
-        missing = [name for name in ("top", "wires", "header", "netlist", "dir")
-                   if getattr(args, name) is None]
-        if missing:
-            raise BudgetError(f"no {', '.join(missing)}: give --{missing[0]} or "
-                              f"run under signoff")
+        unset = command_bench.missing(args, command_bench.TOP + command_bench.NETLIST)
+        if unset:
+            raise BudgetError(unset)
         total, devices = measure(args.bench, args.top, args.wires, args.header,
                                  args.netlist, args.dir, args.corner, args.largest)
         print(format_figures(total, devices))

@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import ngspice  # noqa: E402
+from tools import command_bench  # noqa: E402
 from tools.margins import NetlistError, logical_lines, positional, read_subcircuits  # noqa: E402
 from tools.noisebudget import LABELS, BudgetError, bench_text, rst_table  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
@@ -299,19 +299,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Supply current and power by block.")
     parser.add_argument("--bench", type=Path, default=Path("benches/power.sp"),
                         help="power bench whose circuit and supply are taken")
-    parser.add_argument("--top", type=Path, help="top level, its .include lines dropped")
-    parser.add_argument("--wires", type=Path, help="wire loads, included as they are")
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    command_bench.add_arguments(parser, top=True)
     args = parser.parse_args(argv)
     try:
-        missing = [name for name in ("top", "wires", "header", "netlist", "dir")
-                   if getattr(args, name) is None]
-        if missing:
-            raise PowerError(f"no {', '.join(missing)}: give --{missing[0]} or "
-                             f"run under signoff")
+        unset = command_bench.missing(args, command_bench.TOP + command_bench.NETLIST)
+        if unset:
+            raise PowerError(unset)
         voltage, total, currents, blocks = measure(args.bench, args.top, args.wires,
                                                    args.header, args.netlist, args.dir,
                                                    args.corner)
