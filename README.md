@@ -146,12 +146,12 @@ the drawn core builds the layout first, and the model where a bench runs it.
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` took 255 s of wall time on 8 cores in a clean clone with an empty
-HOME: the tests about 49 s, the layout and the model a second each, the
-receiver's sign-off about 190 s (most of it the link bench's 60 us power-up
-transient and the ten mismatch samples of the step bench at each corner, the
-model bench about 10 s a corner and the two planted faults 13 s) and the
-three drawn cells' sign-offs about 5 s each. `make plots` and `make eyes`
+`.ci/run` took 281 s of wall time on 8 cores in a clean clone with an empty
+HOME: the tests about 59 s, the layout and the model a second each, the
+receiver's sign-off about 205 s (190 s for its rows, most of it the link
+bench's 60 us power-up transient and the ten mismatch samples of the step
+bench at each corner, and 15 s for the two planted faults) and the three
+drawn cells' sign-offs about 6 s each. `make plots` and `make eyes`
 need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
