@@ -111,8 +111,9 @@ xfloortail    floortail    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8   
 * lvt for room at 1.62 V, 0.5 um long against offset from the unequal drains
 xfloorsense   floormirror  vicm      floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
 xfloorlevel   floorclamp   floor     floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
-* Mirror load. While vicm is below floor it holds the clamp gate near vss, and
-* xfloormirror2 rests in triode carrying almost nothing.
+* Mirror load, 1/2 um so that its Vgs at 0.5 uA leaves the lvt pair room and
+* its offset stays small. While vicm is below floor it holds the clamp gate
+* near vss, and xfloormirror2 rests in triode carrying almost nothing.
 xfloormirror1 floormirror  floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
 xfloormirror2 floorclamp   floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
 * up to 16 uA out of vicm, through the 5 kohm and the replica above it
