@@ -8,7 +8,10 @@
 * Receiver and photodiode
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+* Mode pins: receiver on, gain from lg (0 normal, 1 low)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
+xdut    inp inn outp outn vdd 0 0 lg                               gumtia
 * Complementary photocurrent, one ampere into inp and out of inn
 iphoto  inn   inp   dc 0 ac 1
 cpdp    inp   0     0.3p

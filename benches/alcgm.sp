@@ -6,7 +6,7 @@
 .include ../cells/gumtia_bias.sp
 
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 
 * ------------------------------------------------------------------------------
 * Transconductor between held inputs
@@ -15,7 +15,7 @@ xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
 einputs indc  0     vicm  0     1
 vinp    indc  inp   0
 vinn    indc  inn   0
-xdut    vdd   0     vint  vref  inp   inn   vbp   vbn                gumtia_alcgm
+xdut    vdd   0     vint  vref  inp   inn   vbp   vbn   0     0    gumtia_alcgm
 * vint about vref, swept for the range and driven for the small signal
 .param offset = 0
 ebase   base  0     vref  0     1

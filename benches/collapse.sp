@@ -8,7 +8,7 @@
 * Receiver held in the dead state, then released
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+xdut    inp inn outp outn vdd 0 0 0                                gumtia
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

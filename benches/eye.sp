@@ -6,9 +6,14 @@
 .include stimulus/prbs7.sp
 
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+* Mode pins: receiver on, gain from lg (0 normal, 1 low)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
+xdut    inp inn outp outn vdd 0 0 lg                               gumtia
 * Pattern from 20 ns, both inputs at their 10 uA mean before it
-xphoto  inp inn                photodiode_prbs7 delay=20n amplitude=10u bias=10u
+* 10 uA about a 10 uA mean, 20 uA pp per input, unless a row sets more
+.param amplitude = 10u
+xphoto  inp inn                photodiode_prbs7 delay=20n amplitude={amplitude} bias={amplitude}
 cloadp  outp  0     100f
 cloadn  outn  0     100f
 

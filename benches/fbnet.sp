@@ -11,7 +11,7 @@
 * current into its held partner. Capacitance from the network to the other
 * side's nets then goes to held nodes and stays out of the figure, which a
 * drive through the followers with floating inputs would fold into R_F.
-xdut    inp   inn   fbp   fbn   0                                  gumtia_fbnet
+xdut    inp   inn   fbp   fbn   0     0                            gumtia_fbnet
 .param level = 0.6
 vinp    inp   0     dc {level} ac 1
 vinn    inn   0     dc {level} ac 0

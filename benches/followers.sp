@@ -12,7 +12,7 @@
 * Supply and bias
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 
 * ------------------------------------------------------------------------------
 * fT doubler as the followers' driver
@@ -25,18 +25,18 @@ ro1p    srcp  o1p   4.5k
 ro1n    srcn  o1n   4.5k
 rmp     o1p   o1cm  57k
 rmn     o1n   o1cm  57k
-xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm         gumtia_ftd
+xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm  0    gumtia_ftd
 
 * ------------------------------------------------------------------------------
 * Followers and their loads
 * ------------------------------------------------------------------------------
-xdut    vdd   0     o2p   o2n   fbp   fbn   fbcm  vbn                gumtia_fbbuf
+xdut    vdd   0     o2p   o2n   fbp   fbn   fbcm  vbn   0          gumtia_fbbuf
 * A second pair with no network gives the open-circuit gain; its averager
 * node is left to itself
-xopen   vdd   0     o2p   o2n   fbpo  fbno  fbcmo vbn                gumtia_fbbuf
-xout    vdd   0     o2p   o2n   outp  outn  vbn                      gumtia_outbuf
+xopen   vdd   0     o2p   o2n   fbpo  fbno  fbcmo vbn   0          gumtia_fbbuf
+xout    vdd   0     o2p   o2n   outp  outn  vbn   0                gumtia_outbuf
 * The network returns to the inputs, which the closed loop holds at vicm
-xfbnet  inp   inn   fbp   fbn   0                                  gumtia_fbnet
+xfbnet  inp   inn   fbp   fbn   0     0                            gumtia_fbnet
 einputs indc  0     vicm  0     1
 vinp    indc  inp   0
 vinn    indc  inn   0

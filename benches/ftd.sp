@@ -11,7 +11,7 @@
 * Supply and bias
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 
 * ------------------------------------------------------------------------------
 * First-stage stand-in
@@ -28,9 +28,9 @@ rmn     o1n   o1cm  57k
 * ------------------------------------------------------------------------------
 * fT doubler and its loads
 * ------------------------------------------------------------------------------
-xdut    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm         gumtia_ftd
-xfbbuf  vdd   0     o2p   o2n   fbp   fbn   fbcm  vbn                gumtia_fbbuf
-xoutbuf vdd   0     o2p   o2n   outp  outn  vbn                      gumtia_outbuf
+xdut    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm  0    gumtia_ftd
+xfbbuf  vdd   0     o2p   o2n   fbp   fbn   fbcm  vbn   0          gumtia_fbbuf
+xoutbuf vdd   0     o2p   o2n   outp  outn  vbn   0                gumtia_outbuf
 * R_F returns to the inputs, which sit at vicm
 einputs rfdc  0     vicm  0     1
 rfp     fbp   rfdc  870

@@ -13,14 +13,14 @@
 * Supply, bias and the cells on the inputs
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 xstage1 vdd   0     inp   inn   o1p   o1n   o1cm  o1cm  vbp   vbn   vbc   vcm1
 +                                                                  gumtia_stage1
-xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm         gumtia_ftd
+xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm  0    gumtia_ftd
 rfbcm   fbcm  vicm  10k
-xalcgm  vdd   0     vref  vref  inp   inn   vbp   vbn                gumtia_alcgm
+xalcgm  vdd   0     vref  vref  inp   inn   vbp   vbn   0     0    gumtia_alcgm
 * The followers hold fb still against the inputs' swing
-xfbnet  inp   inn   fbp   fbn   0                                  gumtia_fbnet
+xfbnet  inp   inn   fbp   fbn   0     0                            gumtia_fbnet
 efb     fbdc  0     vicm  0     1
 vfbp    fbdc  fbp   0
 vfbn    fbdc  fbn   0

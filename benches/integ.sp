@@ -11,7 +11,7 @@ vdd     vdd      0        {vdd}
 * ------------------------------------------------------------------------------
 * The whole receiver, its own ambient-light loop closed, sets the level of the
 * outputs that the integrator under test reads at this corner.
-xdut    inp      inn      outp     outn     vdd      0        gumtia
+xdut    inp      inn      outp     outn     vdd      0        0        0        gumtia
 cpdp    inp      0        0.3p
 cpdn    inn      0        0.3p
 cloadp  outp     0        100f
@@ -23,7 +23,7 @@ cloadn  outn     0        100f
 * A copy built from the cell's two parts, so that its amplifier loop can open
 * at the amplifier's output. It has its own bias cell and loads the outputs
 * with 250 kohm more on each side.
-xbias   vdd 0 vbp vbn vbc vcm1 vicm vref                           gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 xsidep  outp     sump     vref     0        gumtia_integ_side
 xsiden  outn     sumn     vint     0        gumtia_integ_side
 xamp    vdd      0        sump     sumn     ampout   vbn      vbp      gumtia_integ_amp
@@ -33,7 +33,7 @@ einp    inpd     0        inp      0        1
 einn    innd     0        inn      0        1
 rinp    inpd     inpt     1k
 rinn    innd     innt     1k
-xalcgm  vdd      0        vint     vref     inpt     innt     vbp      vbn      gumtia_alcgm
+xalcgm  vdd      0        vint     vref     inpt     innt     vbp      vbn      0        0 gumtia_alcgm
 
 * ------------------------------------------------------------------------------
 * Loop break

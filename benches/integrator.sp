@@ -10,7 +10,7 @@
 .param vocm = {vdd - 1.0}
 
 vdd     vdd      0        {vdd}
-xbias   vdd 0 vbp vbn vbc vcm1 vicm vref                           gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 
 * ------------------------------------------------------------------------------
 * Output followers in antiphase, integrator and its load
@@ -21,12 +21,12 @@ rop     outpd    outp     200
 ron     outnd    outn     200
 cop     outp     0        100f
 con     outn     0        100f
-xdut    vdd      0        outp     outn     vint     vref     vbn      vbp      gumtia_integ
+xdut    vdd      0        outp     outn     vint     vref     vbn      vbp      0 gumtia_integ
 vinp    inpd     0        0.75
 vinn    innd     0        0.75
 rinp    inpd     inp      1k
 rinn    innd     inn      1k
-xalcgm  vdd      0        vint     vref     inp      inn      vbp      vbn      gumtia_alcgm
+xalcgm  vdd      0        vint     vref     inp      inn      vbp      vbn      0        0 gumtia_alcgm
 
 * The integrator has no DC feedback of its own. A 1e12 H inductor closes one
 * from vint, offset so that vint rests at vref as in the ambient-light loop;

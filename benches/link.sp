@@ -9,7 +9,7 @@
 * Receiver, supply ramp and ambient light
 * ------------------------------------------------------------------------------
 vdd     vdd   0     dc {vdd} pwl(0 0 1u {vdd})
-xdut    inp inn outp outn vdd 0                                    gumtia
+xdut    inp inn outp outn vdd 0 0 0                                gumtia
 * 20 uA of ambient on inp, on with the supply
 iamb    0     inp   dc 0 pwl(0 0 1u 20u)
 * Pattern from 60 us, once the cancellation has settled

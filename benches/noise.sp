@@ -5,7 +5,10 @@
 .include ../cells/gumtia.sp
 
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+* Mode pins: receiver on, gain from lg (0 normal, 1 low)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
+xdut    inp inn outp outn vdd 0 0 lg                               gumtia
 * The reference source drives the inputs in antiphase, as the photodiode does
 iphoto  inn   inp   dc 0 ac 1
 cpdp    inp   0     0.3p

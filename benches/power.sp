@@ -5,7 +5,10 @@
 .include ../cells/gumtia.sp
 
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+* Mode pins: receiver on, gain from lg (0 normal, 1 low)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
+xdut    inp inn outp outn vdd 0 0 lg                               gumtia
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

@@ -10,10 +10,10 @@
 * Supply, bias and stage
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref               gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 xdut    vdd   0     inp   inn   o1p   o1n   o1cm  o1cm  vbp   vbn   vbc   vcm1
 +                                                                  gumtia_stage1
-xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm         gumtia_ftd
+xftd    vdd   0     o1p   o1n   o1cm  o2p   o2n   fbcm  vicm  0    gumtia_ftd
 * The fT doubler's common-mode input rests at vicm, its loop balanced
 rfbcm   fbcm  vicm  10k
 

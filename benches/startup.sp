@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * The operating point takes the DC value, the transient the ramp from 0 V
 vdd     vdd   0     dc {vdd} pwl(0 0 {ramp} {vdd})
-xdut    inp inn outp outn vdd 0                                    gumtia
+xdut    inp inn outp outn vdd 0 0 0                                gumtia
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_alcgm.sp  Ambient-light transconductor mirrored into the input sinks
 * ==============================================================================
-.subckt gumtia_alcgm vdd vss vint vref inp inn vbp vbn
+.subckt gumtia_alcgm vdd vss vint vref inp inn vbp vbn lg pd
 
 * ------------------------------------------------------------------------------
 * Degenerated PMOS pair

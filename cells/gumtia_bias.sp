@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_bias.sp  Constant-gm bias, start-up and reference levels
 * ==============================================================================
-.subckt gumtia_bias vdd vss vbp vbn vbc vcm1 vicm vref
+.subckt gumtia_bias vdd vss vbp vbn vbc vcm1 vicm vref pd
 
 * ------------------------------------------------------------------------------
 * Beta multiplier

@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_fbbuf.sp  lvt source followers driving the feedback network
 * ==============================================================================
-.subckt gumtia_fbbuf vdd vss o2p o2n fbp fbn fbcm vbn
+.subckt gumtia_fbbuf vdd vss o2p o2n fbp fbn fbcm vbn pd
 
 * ------------------------------------------------------------------------------
 * Followers

@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_fbnet.sp  Cross-coupled R_F parallel C_F feedback network
 * ==============================================================================
-.subckt gumtia_fbnet inp inn fbp fbn vss
+.subckt gumtia_fbnet inp inn fbp fbn vss lg
 
 * ------------------------------------------------------------------------------
 * R_F units

@@ -1,9 +1,9 @@
 * ==============================================================================
 * gumtia_ftd.sp  fT-doubler second stage with input common-mode loop
 * ==============================================================================
-.subckt gumtia_ftd vdd vss o1p o1n o1cm o2p o2n fbcm vicm
+.subckt gumtia_ftd vdd vss o1p o1n o1cm o2p o2n fbcm vicm pd
 xcore   vdd vss o1p o1n o1cm o2p o2n vtail                      gumtia_ftd_core
-xicm    vdd vss fbcm vicm vtail                                 gumtia_ftd_icm
+xicm    vdd vss fbcm vicm vtail pd                              gumtia_ftd_icm
 .ends gumtia_ftd
 
 .subckt gumtia_ftd_core vdd vss o1p o1n o1cm o2p o2n vtail
@@ -32,7 +32,7 @@ xrlb    vdd   o2n   vss   sky130_fd_pr__res_high_po w=2 l=5.3
 * ------------------------------------------------------------------------------
 * Input common-mode amplifier
 * ------------------------------------------------------------------------------
-.subckt gumtia_ftd_icm vdd vss fbcm vicm vtail
+.subckt gumtia_ftd_icm vdd vss fbcm vicm vtail pd
 * The tail resistor sees the vicm margin, so its 33 uA tracks the bias
 xrt     vdd   etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
 * Near the density of the input pair and the vicm replica, gm/ID 11

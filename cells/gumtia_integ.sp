@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_integ.sp  Differential integrator of the ambient-light loop
 * ==============================================================================
-.subckt gumtia_integ vdd vss outp outn vint vref vbn vbp
+.subckt gumtia_integ vdd vss outp outn vint vref vbn vbp pd
 xsidep  outp     sump     vref     vss      gumtia_integ_side
 xsiden  outn     sumn     vint     vss      gumtia_integ_side
 xamp    vdd      vss      sump     sumn     vint     vbn      vbp      gumtia_integ_amp

@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_outbuf.sp  lvt source followers driving the outputs
 * ==============================================================================
-.subckt gumtia_outbuf vdd vss o2p o2n outp outn vbn
+.subckt gumtia_outbuf vdd vss o2p o2n outp outn vbn pd
 
 * ------------------------------------------------------------------------------
 * Followers

@@ -40,7 +40,7 @@ def small_devices():
     subcircuits = read_subcircuits(CASES / "margins_cells.sp")
     read_subcircuits(CASES / "margins_wires.sp", found=subcircuits)
     read_subcircuits(CASES / "margins_top.sp", follow=False, found=subcircuits)
-    return flatten(subcircuits, "xdut", ["inp", "inn", "outp", "outn", "vdd", "0"], "gumtia")
+    return flatten(subcircuits, "xdut", ["inp", "inn", "outp", "outn", "vdd", "0", "0", "0"], "gumtia")
 
 
 def write(folder, text):
@@ -117,7 +117,7 @@ def test_top_includes_are_dropped():
     subcircuits = read_subcircuits(CASES / "margins_top.sp", follow=False)
     assert set(subcircuits) == {"gumtia", "gumtia_open"}
     with pytest.raises(NetlistError, match="no subcircuit small_bias"):
-        flatten(subcircuits, "xdut", ["inp", "inn", "outp", "outn", "vdd", "0"], "gumtia")
+        flatten(subcircuits, "xdut", ["inp", "inn", "outp", "outn", "vdd", "0", "0", "0"], "gumtia")
 
 
 def test_port_count_must_match(tmp_path):

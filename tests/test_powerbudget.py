@@ -60,7 +60,7 @@ def test_each_block_on_its_own_supply():
     assert "vblock_xone vdd vdd_xone 0" in lines
     assert "xtwo vdd_xtwo vdd_xtwo vss small_pair" in lines
     assert ["xfeed", "inp", "inn", "vss", "small_feed"] in [line.split() for line in lines]
-    assert "xopen   inp   inn   outp  outn  vdd   vss                gumtia_open" in lines
+    assert "xopen   inp   inn   outp  outn  vdd   vss   pd    lg     gumtia_open" in lines
 
 
 @pytest.mark.parametrize("replace, by, message", [
@@ -79,10 +79,10 @@ def test_wrong_top_level_fails(replace, by, message):
 
 
 def test_path_of_the_one_open_receiver():
-    bench = "vdd vdd 0 1.8\nxdut inp inn outp outn vdd 0 gumtia\n"
+    bench = "vdd vdd 0 1.8\nxdut inp inn outp outn vdd 0 0 0 gumtia\n"
     assert instance_path(bench, small_subcircuits()) == "xdut.xopen"
     with pytest.raises(NetlistError, match="2 instances of gumtia_open"):
-        instance_path(bench + "xtwin inp inn outp outn vdd 0 gumtia\n", small_subcircuits())
+        instance_path(bench + "xtwin inp inn outp outn vdd 0 0 0 gumtia\n", small_subcircuits())
 
 
 # ------------------------------------------------------------------------------

@@ -40,7 +40,7 @@ TRIODE     = {("bias", "xpull1"), ("bias", "xpull2"), ("bias", "xdetect"),
               ("bias", "xfloormirror2")}
 
 BENCH = ["vdd     vdd   0     {vdd}",
-         "xdut    inp   inn   outp  outn  vdd  0  gumtia",
+         "xdut    inp   inn   outp  outn  vdd  0  0  0  gumtia",
          "cinp    inp   0     0.3p",
          "cinn    inn   0     0.3p",
          "coutp   outp  0     100f",

@@ -4,11 +4,11 @@
 .include margins_diode_cells.sp
 .include margins_wires.sp
 
-.subckt gumtia inp inn outp outn vdd vss
-xopen   inp   inn   outp  outn  vdd   vss                gumtia_open
+.subckt gumtia inp inn outp outn vdd vss pd lg
+xopen   inp   inn   outp  outn  vdd   vss   pd    lg     gumtia_open
 .ends gumtia
 
-.subckt gumtia_open inp inn outp outn vdd vss
+.subckt gumtia_open inp inn outp outn vdd vss pd lg
 xmirror vdd   vss   inp   inn   outp  outn  vbn          small_mirror
 xwires  vss   inp   inn   vbn                            small_wires
 .ends gumtia_open

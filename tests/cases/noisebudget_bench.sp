@@ -5,7 +5,7 @@
 .include noisebudget_top.sp
 
 vdd     vdd   0     {vdd}
-xdut    inp inn outp outn vdd 0                                    gumtia
+xdut    inp inn outp outn vdd 0 0 0                                gumtia
 iphoto  inn   inp   dc 0 ac 1
 cloadp  outp  0     100f
 cloadn  outn  0     100f

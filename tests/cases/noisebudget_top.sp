@@ -4,14 +4,14 @@
 .include noisebudget_cells.sp
 .include margins_wires.sp
 
-.subckt gumtia inp inn outp outn vdd vss
-xopen   inp   inn   outp  outn  vdd   vss                gumtia_open
+.subckt gumtia inp inn outp outn vdd vss pd lg
+xopen   inp   inn   outp  outn  vdd   vss   pd    lg     gumtia_open
 .ends gumtia
 
 * Each input sees R in parallel with 3R. Referred to the antiphase input
 * current, the two single units give 75 % of the noise power, 37.5 % each,
 * and the six units in series 25 %, 4.17 % each.
-.subckt gumtia_open inp inn outp outn vdd vss
+.subckt gumtia_open inp inn outp outn vdd vss pd lg
 xone    inp   inn   vss                                  small_one
 xthree  inp   inn   vss                                  small_three
 eoutp   outp  vss   inp   vss   1
