@@ -44,7 +44,9 @@ xpdiode2      vbp          vbp       vdd          vdd sky130_fd_pr__pfet_01v8   
 * ------------------------------------------------------------------------------
 * Two pull-ups of the narrowest and longest binned size in series keep the
 * start-up at 0.15 to 0.5 uA once the core runs.
-xpull1        stack        vss       vdd          vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The first pull-up's gate sits on pd, so that power-down stops the start-up
+* current too.
+xpull1        stack        pd        vdd          vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpull2        start        vss       stack        vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * NMOS unit, outpulls the pull-ups above a few percent of the core current
 xdetect       start        nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.5        ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -120,6 +122,30 @@ xfloormirror2 floorclamp   floormirror vss        vss sky130_fd_pr__nfet_01v8   
 xfloorclamp   vicm         floorclamp vss         vss sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58
 * 1 pF, dominant pole of the clamp loop, 78 degrees or more
 xcfloor       floorclamp   vss                        sky130_fd_pr__cap_mim_m3_1  w=22   l=22
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* Weak pull-down, about 1 uA from a driven pin, so that an open pin leaves
+* the receiver on
+xpdweak1      pd           vdd       pdweak       vss sky130_fd_pr__nfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpdweak2      pdweak       vdd       vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Minimum inverter, it drives two small gates
+xpdinvp       pdb          pd        vdd          vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpdinvn       pdb          pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Core gates to their off rails and the start node held low. The core then
+* cannot hold itself on, and on release the start-up runs as after a ramp.
+xpdcorep      pmos_gate    pdb       vdd          vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpdcoren      nmos_gate    pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpdstart      start        pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Mirror gates off within nanoseconds, rather than through the diodes' leakage
+xpdvbp        vbp          pdb       vdd          vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpdvbn        vbn          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpdvbc        vbc          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+* vref starts from vss on release, as after a ramp, and the floor clamp gate
+* cannot drift up and pull vicm down while its mirror is off
+xpdvref       vref         pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
+xpdclamp      floorclamp   pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Bypass capacitors

@@ -119,6 +119,15 @@ def netlist(bits, order=ORDER):
         f"cinn inn 0 {CAPACITOR * 1e12:g}p",
         "",
         "* Photocurrents",
+        f"xcurrent inp inn photocurrent_{name} delay={{delay}} "
+        "amplitude={amplitude} bias={bias}",
+        "",
+        f".ends photodiode_{name}",
+        "",
+        "* The currents alone, for a second pattern on the same photodiode",
+        f".subckt photocurrent_{name} inp inn delay=0 "
+        f"amplitude={AMPLITUDE * 1e6:g}u bias={BIAS * 1e6:g}u",
+        "",
     ]
     if len(bits) <= LONGEST_SOURCE:
         lines += [
@@ -146,7 +155,7 @@ def netlist(bits, order=ORDER):
         ]
     lines += [
         "",
-        f".ends photodiode_{name}",
+        f".ends photocurrent_{name}",
     ]
     return "\n".join(lines) + "\n"
 
