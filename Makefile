@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 OPENVAF ?= openvaf
 
 .PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes
-.PHONY: noisebudget powerbudget test signoff clean
+.PHONY: noisebudget powerbudget psrr overload test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -122,6 +122,25 @@ mismatch: layout
 	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
 	$(PYTHON) tools/mismatch.py build/mismatch/dcstep/spec/dcstep build/mismatch/power/spec/power \
 	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES)
+
+# Differential output per volt of supply ripple under the step row's ten
+# fixed-seed mismatch samples, at tt and ss_cold in both gains
+PSRR_SAMPLES ?= 10
+psrr: layout
+	rm -rf build/psrr
+	signoff sim crossings/gumtia_crossings.toml psrr --corner tt,ss_cold --samples $(PSRR_SAMPLES) \
+	  --at lg=0,1 --out build/psrr -j $(JOBS)
+	$(PYTHON) tools/characterise.py psrr build/psrr/spec/psrr --samples $(PSRR_SAMPLES) \
+	  --plot doc/psrr.png
+
+# Eye opening against input amplitude, 10 to 400 uA pp per input, in both
+# gains. A closed eye fails the eye rows, and the curve is wanted all the same.
+OVERLOAD_AMPLITUDES ?= 5u,10u,25u,50u,100u,200u
+overload: layout
+	rm -rf build/overload
+	-signoff sim crossings/gumtia_crossings.toml eye --corner tt,ss_cold,ff_hot \
+	  --at amplitude=$(OVERLOAD_AMPLITUDES) --at lg=0,1 --out build/overload -j $(JOBS)
+	$(PYTHON) tools/characterise.py overload build/overload/spec/eye --plot doc/overload.png
 
 # PRBS15 eyes, BER estimate and sensitivity of the model at the five corners.
 # Every step runs even after a failed one, so that the table shows each
