@@ -34,7 +34,10 @@ xrlb    vdd   o2n   vss   sky130_fd_pr__res_high_po w=2 l=5.3
 * ------------------------------------------------------------------------------
 .subckt gumtia_ftd_icm vdd vss fbcm vicm vtail pd
 * The tail resistor sees the vicm margin, so its 33 uA tracks the bias
-xrt     vdd   etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
+xrt     feed  etail vss   sky130_fd_pr__res_high_po w=0.5 l=8.6
+* Opens the tail in power-down, 6 mV at 33 uA. l = 0.18, since the 0.15 bin
+* leaks 80 nA/um at ff_hot with its gate at vdd.
+xsw     feed  pd    vdd   vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.18  nf=4   ad=3.48 as=5.22 pd=25.16 ps=37.74
 * Near the density of the input pair and the vicm replica, gm/ID 11
 xea     ela   fbcm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeb     vtail vicm  etail vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15         ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,4 +46,6 @@ xla     ela   ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad
 xlb     vtail ela   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.5          ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 1 pF, dominant pole of the loop
 xcc     vtail vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Holds the fT-doubler tails off in power-down; leakage only
+xoff    vtail pd    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gumtia_ftd_icm

@@ -9,8 +9,8 @@
 * 0.18 mA at gm/ID 16, gm 2.9 mS, output pole near 6 GHz with 100 fF and the
 * load resistor. Kept narrow, since each um of width costs the o2 pole about
 * 0.05 GHz at ss_cold through Cgd and the partly bootstrapped Cgs.
-xfp     vdd   o2p   outp  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
-xfn     vdd   o2n   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
+xfp     drains o2p  outp  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
+xfn     drains o2n  outn  vss  sky130_fd_pr__nfet_01v8_lvt w=14    l=0.15  nf=2   ad=2.03  as=4.06   pd=14.58  ps=29.16
 
 * ------------------------------------------------------------------------------
 * Sinks
@@ -21,6 +21,16 @@ xsp     outp  vbn   degp  vss  sky130_fd_pr__nfet_01v8     w=120   l=2     nf=8 
 xsn     outn  vbn   degn  vss  sky130_fd_pr__nfet_01v8     w=120   l=2     nf=8   ad=17.4  as=19.575 pd=124.64 ps=140.22
 xrp     degp  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
 xrn     degn  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* Drain switch, under 20 mV at the 0.5 mA of both followers at ff_hot. l = 0.18,
+* since the 0.15 bin leaks 80 nA/um at ff_hot when off.
+xsw     drains pd   vdd   vdd  sky130_fd_pr__pfet_01v8     w=120   l=0.18  nf=20  ad=17.4  as=19.14  pd=125.8  ps=138.38
+* Hold the outputs at vss against the open switch's leakage
+xpdp    outp  pd    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpdn    outn  pd    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output load
