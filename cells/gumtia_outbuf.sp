@@ -25,7 +25,7 @@ xrn     degn  vss   vss   sky130_fd_pr__res_high_po w=2 l=2.4
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* Drain switch, under 20 mV at the 0.5 mA of both followers at ff_hot. l = 0.18,
+* Drain switch, 15 mV at the 0.5 mA of both followers at ff_hot. l = 0.18,
 * since the 0.15 bin leaks 80 nA/um at ff_hot when off.
 xsw     drains pd   vdd   vdd  sky130_fd_pr__pfet_01v8     w=120   l=0.18  nf=20  ad=17.4  as=19.14  pd=125.8  ps=138.38
 * Hold the outputs at vss against the open switch's leakage

@@ -17,6 +17,8 @@ DEVICES = {
     "tail":    {"kind": "nfet_01v8",     "w": 24.0, "l": 0.50, "nf": 4},
     "error":   {"kind": "pfet_01v8",     "w":  4.0, "l": 0.15, "nf": 1},
     "mirror":  {"kind": "nfet_01v8",     "w":  1.5, "l": 0.50, "nf": 1},
+    "switch":  {"kind": "pfet_01v8",     "w": 24.0, "l": 0.18, "nf": 4},
+    "off":     {"kind": "nfet_01v8",     "w": 0.42, "l": 0.15, "nf": 1},
     "load":    {"w": 2.0, "l": 5.3},
     "rtail":   {"w": 0.5, "l": 8.6},
     "cc":      {"w": 22.0, "l": 22.0},
@@ -63,6 +65,11 @@ NWELL_EDGE     = 0.20
 NTAP_GAP       = 0.45
 NTAP_WIDTH     = 0.41
 ETAIL_Y        = -1.85
+SWITCH_Y       = 4.00
+FEED_Y         = 12.125
+FEED_BUS       = 0.29
+OFF_GAP        = 0.60
+OFF_Y          = -8.55
 
 CAP_GAP        = 1.50
 CAP_CLEAR      = 1.50
@@ -404,6 +411,22 @@ def build(library):
              ntap["tap"][2] + d.NWELL_NTAP + 0.1, xea["diff"][3] + NWELL_EDGE)
     d.fill(cell, "nwell", nwell)
 
+    # Tail switch above the error pair, in a well of its own
+    switch_shape = footprint("switch", gate="bottom", pad="left")
+    switch_x = xrt["poly"][2] + RPM_WIDTH / 2 + RPM_CLEAR - switch_shape["outline"][0]
+    xsw = mos(cell, "switch", switch_x, SWITCH_Y, gate="bottom", pad="left")
+    switch_tap_x = xsw["outline"][2] + NTAP_GAP
+    switch_tap = d.tap(cell, "n", switch_tap_x, xsw["diff"][1],
+                       switch_tap_x + NTAP_WIDTH, xsw["diff"][3])
+    d.fill(cell, "nwell", (xsw["diff"][0] - NWELL_EDGE, xsw["diff"][1] - NWELL_EDGE,
+                           switch_tap["tap"][2] + d.NWELL_NTAP + 0.1, xsw["diff"][3] + NWELL_EDGE))
+
+    # feed, switch drains to the tail resistor's head under the supply bus
+    bus = xsw["drain"]
+    d.fill(cell, "met1", (bus[0], bus[1], bus[2], FEED_Y + FEED_BUS))
+    d.fill(cell, "met1", (xrt["top"][0], FEED_Y, bus[2], FEED_Y + FEED_BUS))
+    d.fill(cell, "met1", (xrt["top"][0], xrt["top"][1], xrt["top"][2], FEED_Y + FEED_BUS))
+
     # Capacitor to the right of the column
     cc = DEVICES["cc"]
     cap_x = nwell[2] + CAP_GAP + CAP_CLEAR
@@ -428,6 +451,14 @@ def build(library):
     landing = d.via(cell, "met1", "met2", box_at(x, d.centre(drain)[1], 0.075, 0.075))
     d.fill(cell, "met2", (x - 0.15, vtail[1], x + 0.15, landing["met2"][3]))
 
+    # Tail hold-off beside the mirror, its drain down to vtail
+    off_x = xlb["outline"][2] + OFF_GAP
+    xoff = mos(cell, "off", off_x, OFF_Y, gate="top", pad="right")
+    drain = xoff["drain"]
+    x = d.centre(drain)[0]
+    landing = d.via(cell, "met1", "met2", box_at(x, d.centre(drain)[1], 0.075, 0.075))
+    d.fill(cell, "met2", (x - 0.15, vtail[1], x + 0.15, landing["met2"][3]))
+
     # Substrate tap along the bottom
     right = cap_x + CAP_TAB + 1.5
     tap = d.tap(cell, "p", left, TAP_Y, right, TAP_Y + TAP_HEIGHT)
@@ -435,7 +466,7 @@ def build(library):
     for net in tails:
         bus = tails[net]["source"]
         d.fill(cell, "met1", (bus[0], ground[1], bus[2], bus[3]))
-    for device in (xla, xlb):
+    for device in (xla, xlb, xoff):
         bus = device["source"]
         d.fill(cell, "met1", (bus[0], ground[1], bus[2], bus[3]))
     tab = d.rect(cell, "met3", cap_x, ground[1], cap_x + CAP_TAB, xcc["bottom"][1] + 0.1)
@@ -445,12 +476,26 @@ def build(library):
 
     # Supply bus along the top
     supply = d.rect(cell, "met1", left, VDD_Y, ntap["met1"][2], VDD_Y + VDD_BUS)
-    for unit in (loads["o2p"], loads["o2n"], xrt):
+    for unit in (loads["o2p"], loads["o2n"]):
         pad = unit["top"]
         d.fill(cell, "met1", (pad[0], pad[1], pad[2], VDD_Y))
     strap = ntap["met1"]
     d.fill(cell, "met1", (strap[0], strap[1], strap[2], VDD_Y))
+    bus = xsw["source"]
+    d.fill(cell, "met1", (bus[0], bus[1], strap[2], bus[3]))
+    column = switch_tap["met1"]
+    d.fill(cell, "met1", (column[0], bus[1], column[2], column[3]))
     d.pin(cell, "met1", "vdd", supply)
+
+    # pd, up from the hold-off gate and across to the switch gate
+    gates = {}
+    for name, device in (("off", xoff), ("switch", xsw)):
+        gates[name] = d.via(cell, "met1", "met2", box_at(*d.centre(device["gate"]), 0.075, 0.075))["met2"]
+    x = d.centre(gates["off"])[0]
+    y = d.centre(gates["switch"])[1]
+    riser = d.rect(cell, "met2", x - 0.15, gates["off"][1], x + 0.15, y + 0.15)
+    d.fill(cell, "met2", (gates["switch"][0], y - 0.15, riser[2], y + 0.15))
+    d.pin(cell, "met2", "pd", riser)
 
     # Remaining ports
     d.pin(cell, "met1", "fbcm", xea["gate"])
