@@ -16,8 +16,8 @@ xsn     fbn   vbn   vss   vss  sky130_fd_pr__nfet_01v8 w=80    l=2     nf=8   ad
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* Drain switch, 15 mV at ss_hot and 20 mV with the 1.2 mA of low gain. l = 0.18,
-* since the 0.15 bin leaks 80 nA/um at ff_hot when off.
+* Drain switch, 15 mV at ss_hot, and 18 mV with the 0.13 mA more on each follower
+* in low gain. l = 0.18, since the 0.15 bin leaks 80 nA/um at ff_hot when off.
 xsw     drains pd   vdd   vdd  sky130_fd_pr__pfet_01v8 w=288   l=0.18  nf=48  ad=41.76 as=43.5 pd=301.92 ps=314.5
 * 175 uA of photocurrent at 73 mV alone at ss_hot, 0.1 V allowed; 3 fF off on fb
 xpdp    fbp   pd    vss   vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15         ad=0.87 as=0.87 pd=6.58 ps=6.58
