@@ -6,7 +6,7 @@
 .include ../cells/gumtia_bias.sp
 
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0     clamp clamp gumtia_bias
 
 * ------------------------------------------------------------------------------
 * Transconductor between held inputs

@@ -6,7 +6,7 @@
 
 vdd     vdd   0     {vdd}
 xdut    inp inn outp outn vdd 0 o2p o2n o2p o2n vint vint_alc o1cm o1cm fbcm fbcm
-+       0 0                                                        gumtia_open
++       0 0 clamp clamp                                          gumtia_open
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

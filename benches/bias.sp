@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * The operating point takes the DC value, the transient the ramp from 0 V
 vdd     vdd     0       dc {vdd} pwl(0 0 {ramp} {vdd})
-xdut    vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
+xdut    vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0     clamp clamp gumtia_bias
 * Mirror gates of the receiver
 cvbn    vbn     0       3p
 cvbp    vbp     vdd     3p

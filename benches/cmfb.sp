@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
 xdut    inp inn outp outn vdd 0 o2p o2n o2p o2n vint vint o1cm o1sense fbcm fbcm_icm
-+       0 0                                                        gumtia_open
++       0 0 clamp clamp                                          gumtia_open
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

@@ -11,7 +11,7 @@
 * Supply and bias
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0     clamp clamp gumtia_bias
 
 * ------------------------------------------------------------------------------
 * First-stage stand-in

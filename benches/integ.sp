@@ -23,7 +23,7 @@ cloadn  outn     0        100f
 * A copy built from the cell's two parts, so that its amplifier loop can open
 * at the amplifier's output. It has its own bias cell and loads the outputs
 * with 250 kohm more on each side.
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0     clamp clamp gumtia_bias
 xsidep  outp     sump     vref     0        gumtia_integ_side
 xsiden  outn     sumn     vint     0        gumtia_integ_side
 xamp    vdd      0        sump     sumn     ampout   vbn      vbp      gumtia_integ_amp

@@ -10,7 +10,7 @@
 .param vocm = {vdd - 1.0}
 
 vdd     vdd      0        {vdd}
-xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
+xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0     clamp clamp gumtia_bias
 
 * ------------------------------------------------------------------------------
 * Output followers in antiphase, integrator and its load

@@ -12,7 +12,7 @@ vdd     vdd   0     {vdd}
 .param lg = 0
 vlg     lg    0     {lg * vdd}
 xdut    inp inn outp outn vdd 0 o2p o2n o2p_fb o2n_fb vint vint o1cm o1cm fbcm fbcm
-+       0 lg                                                       gumtia_open
++       0 lg clamp clamp                                         gumtia_open
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

@@ -28,10 +28,12 @@ meas tran o1_v    avg v(xdut.xopen.o1p)   from=8u to=10u
 meas tran o1cm_v  avg v(xdut.o1cm)  from=8u to=10u
 meas tran o2_v    avg v(xdut.o2p)   from=8u to=10u
 meas tran out_v   avg v(outp)       from=8u to=10u
+let output_mean = (v(outp) + v(outn)) / 2
+meas tran out_cm_v avg output_mean   from=8u to=10u
 meas tran vint_v  avg v(xdut.vint)  from=8u to=10u
 meas tran vicm_v  avg v(xdut.xopen.vicm) from=8u to=10u
 let o1_drop_v = supply_v - o1_v
 let o2_drop_v = supply_v - o2_v
-print mw ma o1_drop_v o2_drop_v
+print mw ma o1_drop_v o2_drop_v out_cm_v
 .endc
 .end

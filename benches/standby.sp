@@ -29,7 +29,7 @@ cloadn  outn  0     100f
 .control
 set num_threads=1
 save vdd vdd#branch vpd#branch inp inn outp outn xdut.xopen.fbp xdut.xopen.fbn xdut.o2p xdut.o2n
-save xdut.xopen.xbias.floorclamp xdut.xopen.vbn xdut.xopen.vbp xdut.vint
+save xdut.clamp xdut.xopen.vbn xdut.xopen.vbp xdut.vint
 tran 10n 12u
 meas tran supply_a   avg i(vdd)   from=11u to=12u
 meas tran pin_a      avg i(vpd)   from=11u to=12u
@@ -42,7 +42,7 @@ meas tran input_max_v max inputs from=1.5u to=12u
 meas tran fb_max_v    max fbs    from=1.5u to=12u
 meas tran out_max_v   max outs   from=1.5u to=12u
 meas tran o2_v        find v(xdut.o2p) at=12u
-meas tran clamp_gate_v find v(xdut.xopen.xbias.floorclamp) at=12u
+meas tran clamp_gate_v find v(xdut.clamp) at=12u
 meas tran vbn_v       find v(xdut.xopen.vbn) at=12u
 meas tran vbp_v       find v(xdut.xopen.vbp) at=12u
 let vbp_drop_v = v(vdd)[0] - vbp_v

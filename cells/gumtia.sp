@@ -13,7 +13,7 @@
 
 .subckt gumtia inp inn outp outn vdd vss pd lg
 xopen   inp inn outp outn vdd vss o2p o2n o2p o2n vint vint o1cm o1cm fbcm fbcm
-+       pd lg                                                      gumtia_open
++       pd lg clamp clamp                                          gumtia_open
 .ends gumtia
 
 * ------------------------------------------------------------------------------
@@ -21,12 +21,13 @@ xopen   inp inn outp outn vdd vss o2p o2n o2p o2n vint vint o1cm o1cm fbcm fbcm
 * ------------------------------------------------------------------------------
 * The main loop opens between the fT doubler and the feedback followers, the
 * ALC loop between the integrator and the transconductor, the o1 common-mode
-* loop at the sense input of its amplifier and the input common-mode loop at
-* the fb averager. Each break sits on ports of the cells, so that the benches
-* open the drawn cells' loops too. gumtia joins all four.
+* loop at the sense input of its amplifier, the input common-mode loop at
+* the fb averager and the floor clamp loop at the clamp gate. Each break sits
+* on ports of the cells, so that the benches open the drawn cells' loops too.
+* gumtia joins all five.
 .subckt gumtia_open inp inn outp outn vdd vss o2p o2n o2p_fb o2n_fb vint vint_alc
-+ o1cm o1sense fbcm fbcm_icm pd lg
-xbias   vdd vss vbp vbn vbc vcm1 vicm vref pd                      gumtia_bias
++ o1cm o1sense fbcm fbcm_icm pd lg clampout clampgate
+xbias   vdd vss vbp vbn vbc vcm1 vicm vref pd clampout clampgate   gumtia_bias
 xstage1 vdd vss inp inn o1p o1n o1cm o1sense vbp vbn vbc vcm1      gumtia_stage1
 xftd    vdd vss o1p o1n o1cm o2p o2n fbcm_icm vicm pd              gumtia_ftd
 xfbbuf  vdd vss o2p_fb o2n_fb fbp fbn fbcm vbn pd                  gumtia_fbbuf

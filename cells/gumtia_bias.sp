@@ -1,7 +1,7 @@
 * ==============================================================================
 * gumtia_bias.sp  Constant-gm bias, start-up and reference levels
 * ==============================================================================
-.subckt gumtia_bias vdd vss vbp vbn vbc vcm1 vicm vref pd
+.subckt gumtia_bias vdd vss vbp vbn vbc vcm1 vicm vref pd clampout clampgate
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -112,24 +112,26 @@ xreferencesink vref        nmos_gate vss          vss sky130_fd_pr__nfet_01v8   
 xfloortail    floortail    pmos_gate vdd          vdd sky130_fd_pr__pfet_01v8     w=1.2  l=4          ad=0.348  as=0.348  pd=2.98  ps=2.98
 * lvt for room at 1.62 V, 0.5 um long against offset from the unequal drains
 xfloorsense   floormirror  vicm      floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
-xfloorlevel   floorclamp   floor     floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
+xfloorlevel   clampout     floor     floortail    vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32   as=2.32   pd=16.58 ps=16.58
 * Mirror load, 1/2 um so that its Vgs at 0.5 uA leaves the lvt pair room and
 * its offset stays small. While vicm is below floor it holds the clamp gate
 * near vss, and xfloormirror2 rests in triode carrying almost nothing.
 xfloormirror1 floormirror  floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
-xfloormirror2 floorclamp   floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
-* up to 16 uA out of vicm, through the 5 kohm and the replica above it
-xfloorclamp   vicm         floorclamp vss         vss sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58
+xfloormirror2 clampout     floormirror vss        vss sky130_fd_pr__nfet_01v8     w=1    l=2          ad=0.29   as=0.29   pd=2.58  ps=2.58
+* Up to 16 uA out of vicm, through the 5 kohm and the replica above it. Its
+* gate is a port of its own, where the floor bench opens the loop.
+xfloorclamp   vicm         clampgate  vss         vss sky130_fd_pr__nfet_01v8     w=4    l=1          ad=1.16   as=1.16   pd=8.58  ps=8.58
 * 1 pF, dominant pole of the clamp loop, 78 degrees or more
-xcfloor       floorclamp   vss                        sky130_fd_pr__cap_mim_m3_1  w=22   l=22
+xcfloor       clampout     vss                        sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* Weak pull-down, about 1 uA from a driven pin, so that an open pin leaves
-* the receiver on
-xpdweak1      pd           vdd       pdweak       vss sky130_fd_pr__nfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpdweak2      pdweak       vdd       vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=20         ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Weak pull-down, 3 to 5 uA from a driven pin, so that an open pin leaves
+* the receiver on. Two of 8 um in series, since the kit's nfet_01v8 of
+* L = 20 um stops ss_cold with a negative Pclm.
+xpdweak1      pd           vdd       pdweak       vss sky130_fd_pr__nfet_01v8     w=0.42 l=8          ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpdweak2      pdweak       vdd       vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=8          ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * Minimum inverter, it drives two small gates
 xpdinvp       pdb          pd        vdd          vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpdinvn       pdb          pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -142,10 +144,10 @@ xpdstart      start        pd        vss          vss sky130_fd_pr__nfet_01v8   
 xpdvbp        vbp          pdb       vdd          vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xpdvbn        vbn          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xpdvbc        vbc          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
-* vref starts from vss on release, as after a ramp, and the floor clamp gate
-* cannot drift up and pull vicm down while its mirror is off
-xpdvref       vref         pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
-xpdclamp      floorclamp   pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The floor clamp gate cannot drift up and pull vicm down while its mirror is
+* off. vref is left to rise, since a pull-down there would draw 0.1 mA
+* through its replica and 10 kohm.
+xpdclamp      clampout     pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Bypass capacitors

@@ -168,8 +168,10 @@ def test_two_resistor_blocks(tmp_path, monkeypatch, capsys):
     assert figures == {"total_ma": pytest.approx(4.0, rel=1e-4),
                        "total_mw": pytest.approx(7.2, rel=1e-4),
                        "sum_error_pct": pytest.approx(0.0, abs=1e-3),
+                       "one_ua": pytest.approx(1000, rel=1e-4),
                        "one_mw": pytest.approx(1.8, rel=1e-4),
                        "one_pct": pytest.approx(25.0, abs=0.01),
+                       "two_ua": pytest.approx(3000, rel=1e-4),
                        "two_mw": pytest.approx(5.4, rel=1e-4),
                        "two_pct": pytest.approx(75.0, abs=0.01)}
     result = (tmp_path / "powerbudget.txt").read_text()

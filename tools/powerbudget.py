@@ -155,7 +155,7 @@ def instance_path(bench, subcircuits, cell=OPEN):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def deck(header, netlist, wires, top, bench, path, blocks):
+def deck(header, netlist, wires, top, bench, path, blocks, start=FROM, stop=STOP):
     lines = ["* powerbudget  supply current of the receiver by block",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -164,10 +164,10 @@ def deck(header, netlist, wires, top, bench, path, blocks):
              bench,
              ".control",
              "set num_threads=1",
-             f"tran {STEP} {STOP}",
-             f"meas tran supply_a avg i({SUPPLY}) from={FROM} to={STOP}",
-             f"meas tran supply_v avg v({SUPPLY}) from={FROM} to={STOP}"]
-    lines += [f"meas tran {block.alias} avg i(v.{path}.{block.source}) from={FROM} to={STOP}"
+             f"tran {STEP} {stop}",
+             f"meas tran supply_a avg i({SUPPLY}) from={start} to={stop}",
+             f"meas tran supply_v avg v({SUPPLY}) from={start} to={stop}"]
+    lines += [f"meas tran {block.alias} avg i(v.{path}.{block.source}) from={start} to={stop}"
               for block in blocks]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -228,7 +228,7 @@ def error_percent(total, currents):
     return round(100 * (sum(currents.values()) / total - 1), 3) + 0.0
 
 
-def format_result(corner, voltage, total, currents, blocks, unpowered):
+def format_result(corner, voltage, total, currents, blocks, unpowered, start=FROM, stop=STOP):
     check_sum(total, currents)
     summed = sum(currents.values())
 
@@ -240,7 +240,7 @@ def format_result(corner, voltage, total, currents, blocks, unpowered):
     table += [row(block.name, block.function, currents[block.instance]) for block in blocks]
     table += [row("sum", "", summed), row("total", f"source {SUPPLY}", total)]
     lines = [f"corner  {corner}",
-             f"supply  {voltage:.4f} V, averaged from {FROM}s to {STOP}s of a transient",
+             f"supply  {voltage:.4f} V, averaged from {start}s to {stop}s of a transient",
              f"total   {total * 1e3:.4f} mA, {total * voltage * 1e3:.4f} mW",
              f"blocks  {len(blocks)}, summing to {summed * 1e3:.4f} mA, "
              f"current error {error_percent(total, currents):+.3f} %",
@@ -263,12 +263,13 @@ def format_figures(voltage, total, currents, blocks):
              f"sum_error_pct = {error_percent(total, currents):.3f}"]
     for block in blocks:
         current = currents[block.instance]
-        lines += [f"{block.name}_mw = {current * voltage * 1e3:.4f}",
+        lines += [f"{block.name}_ua = {current * 1e6:.5g}",
+                  f"{block.name}_mw = {current * voltage * 1e3:.4f}",
                   f"{block.name}_pct = {100 * current / total:.2f}"]
     return "\n".join(lines)
 
 
-def measure(bench, top, wires, header, netlist, folder, corner):
+def measure(bench, top, wires, header, netlist, folder, corner, start=FROM, stop=STOP):
     folder = Path(folder)
     subcircuits = read_subcircuits(netlist)
     if OPEN in subcircuits:
@@ -285,10 +286,11 @@ def measure(bench, top, wires, header, netlist, folder, corner):
         raise PowerError(str(error)) from error
     path = instance_path(elements, subcircuits)
     (folder / DECK).write_text(deck(Path(header).resolve(), Path(netlist).resolve(),
-                                    Path(wires).resolve(), split, elements, path, blocks))
+                                    Path(wires).resolve(), split, elements, path, blocks,
+                                    start, stop))
     voltage, total, currents = read_currents(simulate(folder), blocks)
     (folder / RESULT).write_text(format_result(corner, voltage, total, currents,
-                                               blocks, unpowered))
+                                               blocks, unpowered, start, stop))
     return voltage, total, currents, blocks
 
 
@@ -299,6 +301,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Supply current and power by block.")
     parser.add_argument("--bench", type=Path, default=Path("benches/power.sp"),
                         help="power bench whose circuit and supply are taken")
+    parser.add_argument("--from", dest="start", default=FROM,
+                        help=f"start of the averaged window, default {FROM}")
+    parser.add_argument("--stop", default=STOP,
+                        help=f"end of the transient and of the window, default {STOP}")
     command_bench.add_arguments(parser, top=True)
     args = parser.parse_args(argv)
     try:
@@ -307,7 +313,7 @@ def main(argv=None):
             raise PowerError(unset)
         voltage, total, currents, blocks = measure(args.bench, args.top, args.wires,
                                                    args.header, args.netlist, args.dir,
-                                                   args.corner)
+                                                   args.corner, args.start, args.stop)
         print(format_figures(voltage, total, currents, blocks))
     except (PowerError, NetlistError) as error:
         print(f"powerbudget: {error}", file=sys.stderr)
