@@ -16,7 +16,7 @@ cloadn  outn  0     100f
 
 .control
 set num_threads=1
-save vdd vdd#branch inp xdut.xopen.o1p xdut.o1cm xdut.o2p xdut.o2n outp xdut.vint
+save vdd vdd#branch inp xdut.xopen.o1p xdut.o1cm xdut.o2p xdut.o2n outp outn xdut.vint
 save xdut.xopen.vicm
 tran 10n 10u
 meas tran supply_a avg i(vdd) from=8u to=10u
