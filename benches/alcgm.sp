@@ -6,6 +6,9 @@
 .include ../cells/gumtia_bias.sp
 
 vdd     vdd   0     {vdd}
+* Mode pin: gain from lg (0 normal, 1 low with the further sinks)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
 xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 
 * ------------------------------------------------------------------------------
@@ -15,7 +18,7 @@ xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 einputs indc  0     vicm  0     1
 vinp    indc  inp   0
 vinn    indc  inn   0
-xdut    vdd   0     vint  vref  inp   inn   vbp   vbn   0     0    gumtia_alcgm
+xdut    vdd   0     vint  vref  inp   inn   vbp   vbn   lg    0    gumtia_alcgm
 * vint about vref, swept for the range and driven for the small signal
 .param offset = 0
 ebase   base  0     vref  0     1
@@ -23,7 +26,7 @@ vdrive  vint  base  dc {offset} ac 1
 
 .control
 set num_threads=1
-save vint vref vinp#branch vinn#branch
+save vint vref lg vinp#branch vinn#branch
 * Small signal, current sunk from inp less that from inn
 ac dec 20 100 100meg
 let gm = mag(vinp#branch - vinn#branch)

@@ -48,7 +48,7 @@ xshiftn  shiftn     shiftn     foldn      vss        sky130_fd_pr__nfet_01v8 w=4
 * ------------------------------------------------------------------------------
 * Sink gate filter
 * ------------------------------------------------------------------------------
-* Differential pole near 180 kHz at tt, three times the loop crossover, keeps
+* Differential pole near 175 kHz at tt, three times the loop crossover, keeps
 * the pair, bleed, fold, level shift and integrator noise out of the 1 to
 * 200 MHz band, and holds the sink gates against Cgd. 2.1 pF in four plates of
 * 16 um.
@@ -58,14 +58,17 @@ xcgate1  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcgate2  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcgate3  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcgate4  gatep      gaten                 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* With pd high the level shift has no current, and the filter charge alone
+* would still hold the gates at 0.1 to 0.26 V 200 us later. These take every
+* sink's gate to vss.
+xoffp    gatep      pd         vss        vss        sky130_fd_pr__nfet_01v8 w=0.42  l=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffn    gaten      pd         vss        vss        sky130_fd_pr__nfet_01v8 w=0.42  l=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Input sinks
 * ------------------------------------------------------------------------------
 * 28 um as in the first cell, since a wider sink loads the inputs and costs
 * main-loop margin. Vdsat 86 mV at tt and 80 mV at ss_cold with the step.
-* Further fingers on the same gate, each with its own resistor, would raise
-* the mirror ratio.
 xsp      inp        gatep      sinkp      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
 xsn      inn        gaten      sinkn      vss        sky130_fd_pr__nfet_01v8 w=28    l=0.5   nf=7   ad=4.64 as=4.64 pd=34.32 ps=34.32
 * 3.8 kohm carries the sink current alone, 0.17 V at tt. The 50 uA step at
@@ -73,4 +76,31 @@ xsn      inn        gaten      sinkn      vss        sky130_fd_pr__nfet_01v8 w=2
 * 0.34 V, bounds it.
 xrsp     sinkp      vss        vss        sky130_fd_pr__res_high_po w=2 l=22.18
 xrsn     sinkn      vss        vss        sky130_fd_pr__res_high_po w=2 l=22.18
+
+* ------------------------------------------------------------------------------
+* Low-gain sinks
+* ------------------------------------------------------------------------------
+* The switch sits in the drain, not under the degeneration. Switched at the
+* foot, the off unit's source floats up to its drain under the held gate, and
+* the whole channel with its resistor stays on the input, 22 to 95 fF over
+* the corners against 4 to 5 fF here.
+* 8 um, 13 mV at ss_cold with the 125 uA step
+xswp     inp        lg         drainxp    vss        sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=2   ad=1.16 as=2.32 pd=8.58 ps=17.16
+xswn     inn        lg         drainxn    vss        sky130_fd_pr__nfet_01v8 w=8     l=0.15  nf=2   ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 11 fingers of the sink's 4 um with 11/7 of its conductance, so the low-gain
+* capacity is 2.57 times the normal one at the same density and headroom
+xsxp     drainxp    gatep      sinkxp     vss        sky130_fd_pr__nfet_01v8 w=44    l=0.5   nf=11  ad=6.96 as=6.96 pd=51.48 ps=51.48
+xsxn     drainxn    gaten      sinkxn     vss        sky130_fd_pr__nfet_01v8 w=44    l=0.5   nf=11  ad=6.96 as=6.96 pd=51.48 ps=51.48
+* 2.4 kohm, the sink's resistor widened by 11/7
+xrsxp    sinkxp     vss        vss        sky130_fd_pr__res_high_po w=3.14 l=22.18
+xrsxn    sinkxn     vss        vss        sky130_fd_pr__res_high_po w=3.14 l=22.18
+
+* ------------------------------------------------------------------------------
+* Mode pin
+* ------------------------------------------------------------------------------
+* Weak pull-down of lg, 1.8 uA at tt and 3.5 uA at ff_cold when driven high.
+* A 0.42 by 20 um nfet has no operating point at the ss corners in ngspice,
+* so the stack is two of 16 um.
+xlgpull1 lg         vdd        lgstack    vss        sky130_fd_pr__nfet_01v8 w=0.42  l=16           ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlgpull2 lgstack    vdd        vss        vss        sky130_fd_pr__nfet_01v8 w=0.42  l=16           ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gumtia_alcgm
