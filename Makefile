@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 OPENVAF ?= openvaf
 
 .PHONY: all model bench poles plots tables layout picture crossings margins mismatch wiresweep eyes
-.PHONY: noisebudget powerbudget psrr overload test signoff clean
+.PHONY: noisebudget powerbudget psrr overload modecost test signoff clean
 
 # ------------------------------------------------------------------------------
 # Whole receiver at typical
@@ -122,6 +122,11 @@ mismatch: layout
 	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
 	$(PYTHON) tools/mismatch.py build/mismatch/dcstep/spec/dcstep build/mismatch/power/spec/power \
 	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES)
+
+# Main-loop margin, bandwidth and Zt with and without the mode devices at every
+# corner and crossing, on the schematics
+modecost:
+	$(PYTHON) tools/modecost.py --out build/modecost --jobs $(JOBS)
 
 # Differential output per volt of supply ripple under the step row's ten
 # fixed-seed mismatch samples, at tt and ss_cold in both gains
