@@ -20,13 +20,15 @@ cloadn  outn     0        100f
 * ------------------------------------------------------------------------------
 * Integrator under test and its load
 * ------------------------------------------------------------------------------
-* A copy built from the cell's two parts, so that its amplifier loop can open
-* at the amplifier's output. It has its own bias cell and loads the outputs
-* with 250 kohm more on each side.
+* A copy built from the cell's parts, so that its amplifier loop can open at
+* the amplifier's output. It has its own bias cell and loads the outputs with
+* 250 kohm more on each side. The hold switches are there and off, as after
+* the start.
 xbias   vdd   0     vbp   vbn   vbc   vcm1  vicm  vref  0          gumtia_bias
 xsidep  outp     sump     vref     0        gumtia_integ_side
 xsiden  outn     sumn     vint     0        gumtia_integ_side
 xamp    vdd      0        sump     sumn     ampout   vbn      vbp      gumtia_integ_amp
+xhold   vdd      0        sump     sumn     vint     vref     vbp      0        gumtia_integ_hold
 
 * Transconductor, its inputs held at the receiver's input level
 einp    inpd     0        inp      0        1

@@ -56,6 +56,18 @@ let settle_us = (settled_s - op1.ramp_time) / 1e-6
 if settle_us < 0
   let settle_us = 0
 end
-print settle_us
+* Entry of |Vod| into 25 and 5 mV for good, after the ramp
+let vod_abs = abs(v(outp) - v(outn))
+let outside_25_s = vecmax(time * (vod_abs gt 0.025))
+let outside_5_s = vecmax(time * (vod_abs gt 0.005))
+let vod_25mv_us = (outside_25_s - op1.ramp_time) / 1e-6
+let vod_5mv_us = (outside_5_s - op1.ramp_time) / 1e-6
+if vod_25mv_us < 0
+  let vod_25mv_us = 0
+end
+if vod_5mv_us < 0
+  let vod_5mv_us = 0
+end
+print settle_us vod_25mv_us vod_5mv_us
 .endc
 .end

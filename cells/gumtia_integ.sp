@@ -5,6 +5,7 @@
 xsidep  outp     sump     vref     vss      gumtia_integ_side
 xsiden  outn     sumn     vint     vss      gumtia_integ_side
 xamp    vdd      vss      sump     sumn     vint     vbn      vbp      gumtia_integ_amp
+xhold   vdd      vss      sump     sumn     vint     vref     vbp      pd       gumtia_integ_hold
 .ends gumtia_integ
 
 * ------------------------------------------------------------------------------
@@ -52,3 +53,39 @@ xcc2    zero     out               sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc3    zero     out               sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc4    zero     out               sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends gumtia_integ_amp
+
+* ------------------------------------------------------------------------------
+* Hold at start-up and in power-down
+* ------------------------------------------------------------------------------
+* While hold is high both capacitors are shorted and the amplifier follows
+* vref, so the ambient-light loop starts at its resting point. A 0 V supply
+* ramp or pd starts the timer at vss, and hold falls once the bias current
+* has charged it past the inverter threshold.
+.subckt gumtia_integ_hold vdd vss sump sumn vint vref vbp pd
+
+* Timer
+* Long vbp copy, about 0.3 uA at tt. hold falls 0.5 us after the bias comes up
+* at tt and 0.4 to 0.7 us at the corners. A longer hold lets the mismatch
+* offset build up at the outputs before the loop may act. With 0.53 pF the
+* slowest of ten samples at ss_cold started in 6.0 us, against 1.9 us here.
+xcharge  timer    vbp      vdd      vdd      sky130_fd_pr__pfet_01v8 w=1     l=4            ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Empties the timer within a few ns of pd
+xclear   timer    pd       vss      vss      sky130_fd_pr__nfet_01v8 w=0.42  l=0.5          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.25 pF
+xctimer  timer    vss               sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Inverter pair
+* Long devices keep the crowbar current small while the timer crosses over
+xholdp   hold     timer    vdd      vdd      sky130_fd_pr__pfet_01v8 w=0.84  l=1            ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdn   hold     timer    vss      vss      sky130_fd_pr__nfet_01v8 w=0.42  l=1            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfreep   free     hold     vdd      vdd      sky130_fd_pr__pfet_01v8 w=0.84  l=0.5          ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfreen   free     hold     vss      vss      sky130_fd_pr__nfet_01v8 w=0.42  l=0.5          ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Reset switches
+* Smallest gates. The channel charge they release moves the 4.2 pF plates by
+* under 0.1 mV.
+xpresetn sump     hold     vref     vss      sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpresetp sump     free     vref     vdd      sky130_fd_pr__pfet_01v8 w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfollown sumn     hold     vint     vss      sky130_fd_pr__nfet_01v8 w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfollowp sumn     free     vint     vdd      sky130_fd_pr__pfet_01v8 w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gumtia_integ_hold

@@ -8,6 +8,7 @@ from tools.mismatch import (FIGURES, MismatchError, bench_figures, main, read_sa
 
 STEP  = FIGURES["dcstep"]
 POWER = FIGURES["power"]
+START = FIGURES["startup"]
 
 
 def write_sample(folder, corner, number, offset, extra=""):
@@ -24,6 +25,16 @@ def write_power(folder, values):
         run.mkdir()
         (run / "run.log").write_text(f"ma = {value / 1.8:.6f}\nmw = {value}\n"
                                      f"o1_drop_v = 0.46\n")
+    return folder
+
+
+def write_startup(folder, values):
+    folder.mkdir(exist_ok=True)
+    for number, (settle, enter_25, enter_5) in enumerate(values, 1):
+        run = folder / f"ss_cold_ramp_1u_sample_{number}"
+        run.mkdir()
+        (run / "run.log").write_text(f"started_ma = 2.77\nsettle_us = {settle}\n"
+                                     f"vod_25mv_us = {enter_25}\nvod_5mv_us = {enter_5}\n")
     return folder
 
 
@@ -138,6 +149,30 @@ def test_power_without_its_figure_fails(tmp_path):
     log.write_text("mw = 7.0mW\n")
     with pytest.raises(MismatchError):
         read_samples(folder, POWER)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+def test_startup_known_values(tmp_path):
+    folder = write_startup(tmp_path / "startup", [(1.4, 0.0, 0.3), (1.9, 0.0, 1.6),
+                                                  (1.2, 0.0, 0.0)])
+    assert bench_figures(folder) == START
+    text = table(read_samples(folder, START, 3), START)
+    assert row_of(text, "ss_cold_ramp_1u  settle_us")[2:5] == ["3", "1.900", "2"]
+    row = row_of(text, "ss_cold_ramp_1u  vod_5mv_us")
+    assert row[3:5] == ["1.600", "2"]
+    assert float(row[5]) == pytest.approx(1.9 / 3, abs=1e-3)
+    assert row_of(text, "ss_cold_ramp_1u  vod_25mv_us")[3:7] == ["0.000", "1", "0.000",
+                                                                   "0.000"]
+
+
+def test_startup_without_its_entry_times_fails(tmp_path):
+    folder = write_startup(tmp_path / "startup", [(1.4, 0.0, 0.3), (1.9, 0.0, 1.6)])
+    log = folder / "ss_cold_ramp_1u_sample_1" / "run.log"
+    log.write_text("settle_us = 1.4\n")
+    with pytest.raises(MismatchError, match="no vod_25mv_us, vod_5mv_us printed"):
+        read_samples(folder, START)
 
 
 def test_command_prints_a_table_for_each_bench(tmp_path, capsys):

@@ -15,8 +15,9 @@ from tools.worst import worst
 SAMPLE  = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 
 # Figures of each bench, all upper bounds, so the greatest sample is worst
-FIGURES = {"dcstep": ("offset_mv", "offset_inp_mv", "offset_inn_mv", "vint_up_v", "vint_down_v"),
-           "power":  ("mw",)}
+FIGURES = {"dcstep":  ("offset_mv", "offset_inp_mv", "offset_inn_mv", "vint_up_v", "vint_down_v"),
+           "power":   ("mw",),
+           "startup": ("settle_us", "vod_25mv_us", "vod_5mv_us")}
 
 
 class MismatchError(Exception):
