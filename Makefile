@@ -114,14 +114,29 @@ wiresweep: layout
 	done
 
 # Ambient step in both directions with 100 mismatch samples at tt and ss_cold,
-# and power with 30 at tt. A missed row makes a simulation exit non-zero, and
-# the statistics are wanted all the same; a sample with no figures fails them.
+# and power with 30 at tt. Ten samples of the step at the two lowest-input
+# crossings, of the 125 uA low-gain step at ss_cold and the lowest-input
+# crossing, and of the 1 us start-up at ss_cold. A missed row makes a
+# simulation exit non-zero, and the statistics are wanted all the same; a
+# sample with no figures fails them.
+LOW_INPUT      := ss_cold_1v62_low,ss_hot_1v62_low
+SHORT_SAMPLES  ?= 10
 mismatch: layout
 	rm -rf build/mismatch
-	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples $(STEP_SAMPLES) --out build/mismatch/dcstep -j $(JOBS)
-	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --out build/mismatch/power -j $(JOBS)
-	$(PYTHON) tools/mismatch.py build/mismatch/dcstep/spec/dcstep build/mismatch/power/spec/power \
-	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES)
+	-signoff sim $(CONFIG) dcstep --corner tt,ss_cold --samples $(STEP_SAMPLES) \
+	  --at lg=0 --at ambient=50u --out build/mismatch/normal/dcstep -j $(JOBS)
+	-signoff sim $(CONFIG) power --corner tt --samples $(POWER_SAMPLES) --at lg=0 \
+	  --out build/mismatch/normal/power -j $(JOBS)
+	-signoff sim crossings/gumtia_crossings.toml dcstep --corner $(LOW_INPUT) \
+	  --samples $(SHORT_SAMPLES) --at lg=0 --at ambient=50u --out build/mismatch/crossings/dcstep -j $(JOBS)
+	-signoff sim crossings/gumtia_crossings.toml dcstep --corner ss_cold,ss_cold_1v62_low \
+	  --samples $(SHORT_SAMPLES) --at lg=1 --at ambient=125u --out build/mismatch/lowgain/dcstep -j $(JOBS)
+	-signoff sim $(CONFIG) startup --corner ss_cold --samples $(SHORT_SAMPLES) --at ramp=1u \
+	  --at pd_hold=0 --out build/mismatch/normal/startup -j $(JOBS)
+	$(PYTHON) tools/mismatch.py build/mismatch/normal/dcstep/spec/dcstep \
+	  build/mismatch/normal/power/spec/power build/mismatch/crossings/dcstep/spec/dcstep \
+	  build/mismatch/lowgain/dcstep/spec/dcstep build/mismatch/normal/startup/spec/startup \
+	  --samples $(STEP_SAMPLES) $(POWER_SAMPLES) $(SHORT_SAMPLES) $(SHORT_SAMPLES) $(SHORT_SAMPLES)
 
 # Main-loop margin, bandwidth and Zt with and without the mode devices at every
 # corner and crossing, on the schematics

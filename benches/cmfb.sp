@@ -8,8 +8,11 @@
 * Receiver opened at the two sense inputs
 * ------------------------------------------------------------------------------
 vdd     vdd   0     {vdd}
+* Mode pins: receiver on, gain from lg (0 normal, 1 low)
+.param lg = 0
+vlg     lg    0     {lg * vdd}
 xdut    inp inn outp outn vdd 0 o2p o2n o2p o2n vint vint o1cm o1sense fbcm fbcm_icm
-+       0 0 clamp clamp                                          gumtia_open
++       0 lg clamp clamp                                         gumtia_open
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f

@@ -3,20 +3,24 @@
 * startup.sp  Settling of current and levels after a supply ramp
 * ==============================================================================
 .include ../cells/gumtia.sp
-.param ramp = 1u
+.param ramp = 1u pd_hold = 0
+.param pd_level = {pd_hold > 0 ? vdd : 0}
 
 * ------------------------------------------------------------------------------
 * Receiver on a ramped supply
 * ------------------------------------------------------------------------------
 * The operating point takes the DC value, the transient the ramp from 0 V
 vdd     vdd   0     dc {vdd} pwl(0 0 {ramp} {vdd})
-xdut    inp inn outp outn vdd 0 0 0                                gumtia
+* pd low, or held high by the host through the ramp and for pd_hold after it
+vpd     pd    0     pwl(0 0 {ramp} {pd_level} {ramp + pd_hold + 1n} {pd_level} {ramp + pd_hold + 2n} 0)
+xdut    inp inn outp outn vdd 0 pd 0                               gumtia
 cpdp    inp   0     0.3p
 cpdn    inn   0     0.3p
 cloadp  outp  0     100f
 cloadn  outn  0     100f
-* Carries the ramp time into the control section
-vramp   ramp_s 0    dc {ramp}
+* Carries the time of the start, the ramp's end or pd's release, into the
+* control section
+vramp   ramp_s 0    dc {ramp + pd_hold}
 rramp   ramp_s 0    1meg
 
 .control

@@ -34,10 +34,26 @@ SKIPPED    = "skipped, drain and source on one net"
 DIODES     = "diode-connected, gate on drain"
 
 # Devices that work in triode by design, listed but kept out of the block
-# minimum: the start-up pull-ups and detector, and the floor clamp's mirror
-# output, which rests near vss while the clamp is off
+# minimum: the start-up pull-ups and detector, the floor clamp's mirror
+# output, which rests near vss while the clamp is off, and every mode device.
+# The mode devices are switches, pull-downs and the gates that drive them,
+# on in triode or off in either mode, and the low-gain sinks behind their
+# open drain switches.
+MODES      = {"bias":   ["xpdweak1", "xpdweak2", "xpdinvp", "xpdinvn", "xpdcorep",
+                         "xpdcoren", "xpdstart", "xpdvbp", "xpdvbn", "xpdvbc", "xpdclamp"],
+              "ftd":    ["xicm.xsw", "xicm.xoff"],
+              "fbbuf":  ["xsw", "xpdp", "xpdn"],
+              "outbuf": ["xsw", "xpdp", "xpdn"],
+              "fbnet":  [f"x{end}{side}{branch}" for end in ("input", "return")
+                         for side in "pn" for branch in (1, 2, 3)],
+              "alcgm":  ["xlgpull1", "xlgpull2", "xswp", "xswn", "xsxp", "xsxn",
+                         "xoffp", "xoffn"],
+              "integ":  [f"xhold.{name}" for name in ("xcharge", "xclear", "xholdp",
+                         "xholdn", "xfreep", "xfreen", "xpresetn", "xpresetp",
+                         "xfollown", "xfollowp")]}
 TRIODE     = {("bias", "xpull1"), ("bias", "xpull2"), ("bias", "xdetect"),
-              ("bias", "xfloormirror2")}
+              ("bias", "xfloormirror2")} | {(block, local) for block, locals_ in MODES.items()
+                                             for local in locals_}
 
 BENCH = ["vdd     vdd   0     {vdd}",
          "xdut    inp   inn   outp  outn  vdd  0  0  0  gumtia",
