@@ -5,28 +5,34 @@
 `include "disciplines.vams"
 
 // The loop is that of the small-signal plan. From the input difference to the
-// feedback followers' outputs
+// feedback followers' open-circuit swing
 //
 //     A(s) = T0 (1 + s/zA) / ((1 + s/pA) (1 + s/ph))
 //
-// with zA the lead zero of the resistors in series with the o1 capacitor,
-// and R_F parallel C_F returns them to the inputs, whose capacitance with the
-// photodiode's and C_F makes C_T. The feedback factor is then
-// (1 + s/z) / (1 + s/p_in), z = 1/(2 pi R_F C_F), p_in = 1/(2 pi R_F C_T),
-// and the outputs carry the follower ratio A_out/A_fb of the feedback swing:
+// with zA the lead zero of the resistors in series with the o1 capacitor.
+// The followers' output resistance R_out and R_F parallel C_F return the
+// swing to the inputs, whose capacitance with the photodiode's and C_F makes
+// C_T. The feedback factor is then, with C_side = C_T - C_F,
 //
-//     Zt = 2 R_F (A_out/A_fb) T0 / (1 + T0)  at mid band.
+//     (1 + s R_F C_F) / (1 + s (R_F C_T + R_out C_side) + s^2 R_out R_F C_side C_F),
+//
+// whose low root is the input pole p_in and whose high one is R_out with C_F
+// in series with C_side. The outputs carry the follower ratio A_out/A_fb of
+// the open-circuit swing, so that at mid band
+//
+//     Zt = 2 (R_F + R_out) (A_out/A_fb) T0 / (1 + T0).
 //
 // The inputs draw no current at DC, so T0 = A1 A2 A_fb takes the feedback
-// followers' open-circuit gain, while the ratio takes their gain into R_F.
-// Their output resistance, o2, the output followers and the fold nodes are
-// lumped into ph. The photodiode capacitance stays outside the model, as in
-// the benches.
+// followers' open-circuit gain, and so does the ratio. o2, the output
+// followers, the fold nodes and the fb node's own capacitance are lumped
+// into ph. The photodiode capacitance stays outside the model, as in the
+// benches.
 
 module gumtia_model(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical amplifier, lead, higher, fbp, fbn, rise_noise, loop_noise, integrator, gate;
+    electrical amplifier, lead, higher, followerp, followern, fbp, fbn;
+    electrical rise_noise, loop_noise, integrator, gate;
 
     // -------------------------------------------------------------------------
     // Parameters
@@ -36,7 +42,8 @@ module gumtia_model(inp, inn, outp, outn);
     parameter real pole_amplifier   = 17.7e6   from (0:inf);  // pA, Hz
     parameter real zero_amplifier   = 1.4e9    from (0:inf);  // zA, Hz
     parameter real pole_higher      = 1.4e9    from (0:inf);  // ph, Hz
-    parameter real follower_ratio   = 1.3      from (0:inf);  // A_out / A_fb, fb loaded by R_F
+    parameter real follower_ratio   = 1.05     from (0:inf);  // A_out / A_fb, fb unloaded
+    parameter real r_follower       = 180      from (0:inf);  // R_out of a feedback follower, ohm
     parameter real r_feedback       = 650      from (0:inf);  // R_F, ohm
     parameter real c_feedback       = 0.4e-12  from [0:inf);  // C_F, F
     parameter real c_input          = 0.35e-12 from [0:inf);  // per input, C_F and photodiode excluded
@@ -84,8 +91,10 @@ module gumtia_model(inp, inn, outp, outn);
         // ---------------------------------------------------------------------
         // Feedback followers and the crossed R_F parallel C_F
         // ---------------------------------------------------------------------
-        V(fbp) <+ level_input + V(higher) / 2;
-        V(fbn) <+ level_input - V(higher) / 2;
+        V(followerp) <+ level_input + V(higher) / 2;
+        V(followern) <+ level_input - V(higher) / 2;
+        I(followerp, fbp) <+ V(followerp, fbp) / r_follower;
+        I(followern, fbn) <+ V(followern, fbn) / r_follower;
         I(fbp, inn) <+ V(fbp, inn) / r_feedback + c_feedback * ddt(V(fbp, inn));
         I(fbn, inp) <+ V(fbn, inp) / r_feedback + c_feedback * ddt(V(fbn, inp));
 

@@ -7,11 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.model import (ModelError, block_figures, expand, fit_blocks, noise_from_runs,
-                         same_polarity)
+from tools import ngspice
+from tools.model import (BLOCKS, ROOT, SETTINGS, ModelError, block_figures, expand,
+                         fit_blocks, gain_mode, main, noise_from_runs, same_polarity,
+                         set_gain, set_parameter)
 from tools.modelfit import (PHOTODIODE, ModelFitError, Parameters, alc_range,
                             amplifier_zero, derive, fit_noise, fit_poles,
-                            higher_pole, lead_time, time_constant)
+                            follower_lag, higher_lag, higher_pole, lead_time,
+                            time_constant)
 
 TOLERANCE = 0.01
 
@@ -166,7 +169,8 @@ def test_stage_bad_response_refused():
 def parameters(**changes):
     values = dict(loop_gain=21.4, pole_amplifier=18e6, zero_amplifier=1.4e9,
                   pole_higher=1.4e9,
-                  follower_ratio=1.29, r_feedback=654, c_feedback=0.4e-12,
+                  follower_ratio=0.98, r_follower=180, r_feedback=654,
+                  c_feedback=0.4e-12,
                   c_input=0.16e-12, integrator_unity=150e3, integrator_gain=1800,
                   alc_gm=0.5e-3, alc_range=117e-6, alc_pole=190e3,
                   noise_flat=3.3e-23, noise_rise=6e-40, noise_flicker=6e-17,
@@ -177,8 +181,20 @@ def parameters(**changes):
 
 def test_plan_values_pass():
     checked = parameters().check()
-    assert near(checked.pole_input, 1 / (2 * math.pi * 654 * (0.56e-12 + PHOTODIODE)))
+    side = 0.16e-12 + PHOTODIODE
+    plain = 1 / (2 * math.pi * 654 * (0.4e-12 + side))
+    assert near(parameters(r_follower=1e-9).pole_input, plain)
+    roots = np.roots([180 * 654 * side * 0.4e-12, 654 * (0.4e-12 + side) + 180 * side, 1])
+    low, high = sorted(abs(roots) / (2 * math.pi))
+    assert near(checked.pole_input, low)
+    assert near(checked.pole_follower, high)
+    assert checked.pole_input < plain
     assert near(checked.zero, 1 / (2 * math.pi * 654 * 0.4e-12))
+
+
+def test_zero_follower_resistance_refused():
+    with pytest.raises(ModelFitError, match="r_follower"):
+        parameters(r_follower=0.0).check()
 
 
 def test_swapped_poles_refused_both_ways():
@@ -205,20 +221,21 @@ def test_card_lists_every_parameter():
     assert card.startswith(".model gumtia_fit gumtia_model")
     assert "+ loop_gain         = 21.4" in card
     assert "+ zero_amplifier    = 1.4e+09" in card
-    assert card.count("\n+ ") == 17
+    assert "+ r_follower        = 180" in card
+    assert card.count("\n+ ") == 18
 
 
 FIGURES = {
     "stage1":     {"a1_db": 20 * math.log10(12.9), "pole_mhz": 18.0},
     "ftd":        {"a2_db": 20 * math.log10(1.9)},
-    "followers":  {"afb": 0.68, "afb_open": 0.87, "follower_ratio": 1.29},
+    "followers":  {"afb": 0.68, "afb_open": 0.87, "aout": 0.88, "fb_output_ohm": 183.0},
     "fbnet":      {"rf_ohm": 654.0, "cf_ff": 398.0},
     "input":      {"cin_ff": 559.0},
     "alcgm":      {"gm_us": 498.0, "pole_khz": 188.0, "high_ua": 114.0},
     "integrator": {"unity_khz": 152.0, "gain_1hz_db": 65.0},
 }
 STAGE = {"pole_hz": 18.2e6, "zero_hz": 1.42e9}
-POLES = {"pole_higher_hz": 1.4e9}
+POLES = {"pole_higher_hz": 1.4e9, "zero_hz": 620e6, "zero_amplifier_hz": 1.45e9}
 
 
 def test_derive_takes_the_open_follower_gain():
@@ -236,6 +253,59 @@ def test_derive_missing_figure_fails():
     del figures["followers"]["afb_open"]
     with pytest.raises(ModelFitError, match="afb_open"):
         derive(figures, STAGE, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
+
+
+def test_derive_drives_the_network_through_the_output_resistance():
+    found = derive(FIGURES, STAGE, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
+    assert found.r_follower == 183.0
+    assert near(found.follower_ratio, 0.88 / 0.87)
+    assert not near(found.follower_ratio, 0.88 / 0.68, 0.1)
+
+
+def test_mid_band_transimpedance_kept_with_the_output_resistance():
+    # A Thevenin follower of 183 ohm into R_F gives afb from afb_open
+    figures = {name: dict(values) for name, values in FIGURES.items()}
+    r_feedback, r_follower, open_gain = 654.0, 183.0, 0.87
+    loaded = open_gain * r_feedback / (r_feedback + r_follower)
+    figures["followers"].update(afb=loaded, afb_open=open_gain, fb_output_ohm=r_follower)
+    found = derive(figures, STAGE, POLES, (3.3e-23, 6e-40, 6e-17, 1.8e-16))
+    explicit = 2 * (found.r_feedback + found.r_follower) * found.follower_ratio
+    assert near(explicit, 2 * r_feedback * 0.88 / loaded, 1e-9)
+
+
+def test_follower_lag_is_the_high_root():
+    r_follower, r_feedback, c_feedback, side = 180.0, 256.0, 0.26e-12, 0.6e-12
+    roots = np.roots([r_follower * r_feedback * side * c_feedback,
+                      r_feedback * (c_feedback + side) + r_follower * side, 1])
+    assert near(follower_lag(r_follower, r_feedback, c_feedback, side),
+                1 / max(abs(roots)))
+    assert follower_lag(0.0, r_feedback, c_feedback, side) == 0
+    with pytest.raises(ModelFitError, match="negative"):
+        follower_lag(-1.0, r_feedback, c_feedback, side)
+
+
+def tau(hz):
+    return 1 / (2 * math.pi * hz)
+
+
+def test_higher_lag_counts_the_follower_pole_once():
+    fitted = {"pole_higher_hz": 1.5e9, "zero_hz": 640e6, "zero_amplifier_hz": 1.42e9}
+    same = (640e6, 1.42e9)
+    assert near(higher_lag(fitted, same, 0.0), tau(1.5e9))
+    assert near(higher_lag(fitted, same, tau(5e9)), tau(1.5e9) - tau(5e9))
+    with pytest.raises(ModelFitError, match="no lag"):
+        higher_lag(fitted, same, tau(1.4e9))
+
+
+def test_higher_lag_keeps_the_lead_of_the_zeros_however_split():
+    held = (1.13e9, 1.83e9)
+    split = {"pole_higher_hz": 1.6e9, "zero_hz": 1.0e9,
+             "zero_amplifier_hz": 1 / (1 / 1.13e9 + 1 / 1.83e9 - 1 / 1.0e9)}
+    assert near(higher_lag(split, held, 0.0), tau(1.6e9))
+    moved = dict(split, zero_amplifier_hz=6.2e9)
+    assert higher_lag(moved, held, 0.0) > tau(1.6e9) * 1.1
+    with pytest.raises(ModelFitError, match="zero_hz"):
+        higher_lag({"pole_higher_hz": 1.6e9}, held, 0.0)
 
 
 def test_alc_range_recovered():
@@ -426,6 +496,137 @@ def test_expand_missing_include_fails(tmp_path):
     netlist.write_text("* nothing\n")
     with pytest.raises(ModelError, match="missing"):
         expand(bench, tmp_path / "header.spice", netlist)
+
+
+def nothing_netlist(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text("* nothing\n")
+    return netlist
+
+
+def param_lines(deck, name):
+    return [line for line in deck.splitlines()
+            if line.replace(" ", "").lower().startswith(f".param{name}=")]
+
+
+def test_lg_line_set_in_expanded_deck(tmp_path):
+    deck = expand(Path("benches/followers.sp"), tmp_path / "header.spice",
+                  nothing_netlist(tmp_path))
+    assert param_lines(deck, "lg") == [".param lg = 0"]
+    low = set_gain(deck, 1, "followers", required=True)
+    assert param_lines(low, "lg") == [".param lg = 1"]
+    assert "vlg     lg    0     {lg * vdd}" in low
+    assert "xfbnet  inp   inn   fbp   fbn   0     lg" in low
+    assert low.count("\n") == deck.count("\n")
+
+
+def test_level_line_set(tmp_path):
+    deck = expand(Path("benches/fbnet.sp"), tmp_path / "header.spice",
+                  nothing_netlist(tmp_path))
+    deck = set_parameter(deck, "level", 0.6523391, "fbnet", required=True)
+    assert param_lines(deck, "level") == [".param level = 0.652339"]
+
+
+def test_deck_without_lg_line(tmp_path):
+    deck = expand(Path("benches/stage1.sp"), tmp_path / "header.spice",
+                  nothing_netlist(tmp_path))
+    assert set_gain(deck, 1, "stage1") == deck
+    with pytest.raises(ModelError, match="no line .param lg"):
+        set_gain(deck, 1, "stage1", required=True)
+    with pytest.raises(ModelError, match="2 lines"):
+        set_gain(".param lg = 0\n.param lg = 0\n", 1)
+
+
+def test_block_benches_carry_lg_where_their_circuit_needs_it():
+    for name, (deck, _, depends) in BLOCKS.items():
+        lines = param_lines((ROOT / deck).read_text(), "lg")
+        assert lines == ([".param lg = 0"] if depends else []), name
+
+
+def test_settings_come_from_earlier_benches():
+    order = list(BLOCKS)
+    for target, _, bench, figure in SETTINGS:
+        assert order.index(bench) < order.index(target)
+        assert figure in BLOCKS[bench][1]
+
+
+@pytest.mark.parametrize("text, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1),
+                                            ("0.0", 0)])
+def test_gain_mode_from_environment(text, expected):
+    environment = {} if text is None else {"SIGNOFF_LG": text}
+    assert gain_mode(environment) == expected
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "high", "", "nan"])
+def test_bad_gain_mode_fails(text):
+    with pytest.raises(ModelError, match="SIGNOFF_LG"):
+        gain_mode({"SIGNOFF_LG": text})
+
+
+def test_bad_gain_mode_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_LG", "3")
+    assert main(["--header", str(tmp_path / "h"), "--netlist", str(tmp_path / "n"),
+                 "--dir", str(tmp_path), "--osdi", str(tmp_path / "m.osdi")]) == 1
+    assert "SIGNOFF_LG" in capsys.readouterr().err
+
+
+# Ideal stand-ins for the followers bench: a Thevenin follower of 180 ohm
+# from 0.9 o2, a 250 ohm network and fb resting at 0.68 V
+STAND_INS = """\
+.subckt gumtia_bias vdd vss vbp vbn vbc vcm1 vicm vref pd clampout clampgate
+vbp     vbp   vss   1.0
+vbn     vbn   vss   0.7
+vbc     vbc   vss   0.9
+vcm1    vcm1  vss   0.9
+vicm    vicm  vss   0.68
+vref    vref  vss   0.6
+rclamp  clampout vss 1meg
+.ends gumtia_bias
+.subckt gumtia_ftd vdd vss o1p o1n o1cm o2p o2n fbcm vicm pd
+eo2p    o2p   rest  o1p   o1cm  2
+eo2n    o2n   rest  o1n   o1cm  2
+vrest   rest  vss   1.4
+rfbcm   fbcm  vss   1g
+.ends gumtia_ftd
+.subckt gumtia_fbbuf vdd vss o2p o2n fbp fbn fbcm vbn pd
+efp     sourcep shift o2p vss 0.9
+efn     sourcen shift o2n vss 0.9
+vshift  shift vss   -0.58
+rfp     sourcep fbp 180
+rfn     sourcen fbn 180
+rcmp    fbp   fbcm  1g
+rcmn    fbn   fbcm  1g
+.ends gumtia_fbbuf
+.subckt gumtia_fbnet inp inn fbp fbn vss lg
+rp      inp   fbn   250
+rn      inn   fbp   250
+rlg     lg    vss   1meg
+.ends gumtia_fbnet
+.subckt gumtia_outbuf vdd vss o2p o2n outp outn vbn pd
+eoutp   outp  shift o2p   vss   0.66
+eoutn   outn  shift o2n   vss   0.66
+vshift  shift vss   -0.1
+.ends gumtia_outbuf
+"""
+
+
+def test_followers_bench_output_resistance_known_answer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_INS)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = expand(ROOT / "benches/followers.sp", header, netlist)
+    deck = set_parameter(set_gain(deck, 1, required=True), "level", 0.64, required=True)
+    (tmp_path / "run.sp").write_text(deck)
+    log = ngspice.run(tmp_path, "run.sp", "run.log")
+    found = block_figures(log, ["afb", "afb_open", "aout", "fb_output_ohm", "standing_ua"])
+    assert near(found["fb_output_ohm"], 180, 1e-4)
+    assert near(found["afb_open"], 0.9, 1e-4)
+    assert near(found["afb"], 0.9 * 250 / 430, 1e-4)
+    assert near(found["aout"], 0.66, 1e-4)
+    assert near(found["standing_ua"], 1e6 * 0.04 / 430, 1e-3)
+    # Thevenin: the loaded and open gains with the network give the same answer
+    assert near(250 * (found["afb_open"] / found["afb"] - 1), found["fb_output_ohm"], 1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # model.py  Model parameters from block benches, model against transistors
 # ==============================================================================
 import argparse
+import os
 import re
 import sys
 from dataclasses import replace
@@ -24,19 +25,28 @@ CARD    = "model.params"
 # Mid band, above the ALC loop and below the closed loop's corner
 POLARITY_HZ = 10e6
 
-# Block benches, the figures that the fit takes from each, and their files
+# Block benches, the figures that the fit takes from each, their files, and
+# whether their circuit depends on the gain. input runs first, since the
+# followers' standing current and the network's switches take its input level.
 BLOCKS = {
-    "stage1":     ("benches/stage1.sp",     ["a1_db", "pole_mhz"]),
-    "ftd":        ("benches/ftd.sp",        ["a2_db"]),
-    "followers":  ("benches/followers.sp",  ["afb", "afb_open", "follower_ratio"]),
-    "fbnet":      ("benches/fbnet.sp",      ["rf_ohm", "cf_ff"]),
-    "input":      ("benches/input.sp",      ["cin_ff"]),
-    "alcgm":      ("benches/alcgm.sp",      ["gm_us", "pole_khz", "high_ua"]),
-    "integrator": ("benches/integrator.sp", ["unity_khz", "gain_1hz_db"]),
-    "loop":       ("benches/loop.sp",       ["t0_db", "pm_deg"]),
-    "noise":      ("benches/noise.sp",      ["in_rms_na"]),
-    "ac":         ("benches/ac.sp",         ["bw_mhz", "zt_1meg_dbohm"]),
+    "stage1":     ("benches/stage1.sp",     ["a1_db", "pole_mhz"],                        False),
+    "ftd":        ("benches/ftd.sp",        ["a2_db"],                                    False),
+    "input":      ("benches/input.sp",      ["cin_ff", "input_level_v"],                  True),
+    "followers":  ("benches/followers.sp",  ["afb", "afb_open", "aout", "fb_output_ohm"], True),
+    "fbnet":      ("benches/fbnet.sp",      ["rf_ohm", "cf_ff"],                          True),
+    "alcgm":      ("benches/alcgm.sp",      ["gm_us", "pole_khz", "high_ua"],             True),
+    "integrator": ("benches/integrator.sp", ["unity_khz", "gain_1hz_db"],                 False),
+    "loop":       ("benches/loop.sp",       ["t0_db", "pm_deg"],                          True),
+    "noise":      ("benches/noise.sp",      ["in_rms_na"],                                True),
+    "ac":         ("benches/ac.sp",         ["bw_mhz", "zt_1meg_dbohm"],                  True),
 }
+# Parameters set from an earlier bench's figure: deck, parameter, bench, figure
+SETTINGS = [("followers", "level", "input", "input_level_v"),
+            ("fbnet",     "level", "input", "input_level_v")]
+
+# Gain modes of the lg pin, as signoff sets them for a row's at = {lg = ...}
+GAIN_VARIABLE = "SIGNOFF_LG"
+GAINS         = {0.0: 0, 1.0: 1}
 
 MODEL_DECK = """\
 * GUMTIA model, transimpedance and noise at {corner}
@@ -75,6 +85,24 @@ wrdata onoise.txt onoise_spectrum
 
 class ModelError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Gain
+# ------------------------------------------------------------------------------
+def gain_mode(environment=None):
+    """The lg level, 0 for normal gain and 1 for low gain, from SIGNOFF_LG."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(GAIN_VARIABLE)
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in GAINS:
+        raise ModelError(f"{GAIN_VARIABLE} = {text!r}, expected 0 or 1")
+    return GAINS[value]
 
 
 # ------------------------------------------------------------------------------
@@ -145,6 +173,31 @@ def expand(deck, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def set_parameter(deck, name, value, where="deck", required=False):
+    """DECK's text with its line .param NAME = ... set to VALUE.
+
+    Only a line that sets NAME alone is changed. A deck that must take the
+    value and has no such line fails, since it would run on its default.
+    """
+    pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*[-+.\w]+\s*$",
+                         re.IGNORECASE)
+    lines = deck.splitlines()
+    found = [number for number, line in enumerate(lines) if pattern.match(line)]
+    if len(found) > 1:
+        raise ModelError(f"{where}: {len(found)} lines of .param {name}")
+    if required and not found:
+        raise ModelError(f"{where}: no line .param {name} = ..., so {name} would "
+                         f"keep its default")
+    for number in found:
+        lines[number] = f".param {name} = {value:.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def set_gain(deck, gain, where="deck", required=False):
+    """DECK's text with its .param lg line set to GAIN, 0 or 1."""
+    return set_parameter(deck, "lg", gain, where, required)
+
+
 def simulate(folder, deck):
     """Runs DECK in FOLDER and returns its log's path."""
     try:
@@ -167,12 +220,16 @@ def block_figures(log, names):
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-def run_blocks(folder, header, netlist):
+def run_blocks(folder, header, netlist, gain=0):
     figures = {}
-    for name, (deck, names) in BLOCKS.items():
+    for name, (deck, names, depends) in BLOCKS.items():
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(expand(ROOT / deck, header, netlist))
+        text = set_gain(expand(ROOT / deck, header, netlist), gain, deck, depends)
+        for target, parameter, bench, figure in SETTINGS:
+            if target == name:
+                text = set_parameter(text, parameter, figures[bench][figure], deck, True)
+        (place / "run.sp").write_text(text)
         figures[name] = block_figures(simulate(place, "run.sp"), names)
     return figures
 
@@ -274,6 +331,10 @@ def report(parameters, poles, figures, model):
         ("zero_mhz",              parameters.zero / 1e6),
         ("loop_fit_z_mhz",        poles["zero_hz"] / 1e6),
         ("pole_higher_mhz",       parameters.pole_higher / 1e6),
+        ("loop_fit_ph_mhz",       poles["pole_higher_hz"] / 1e6),
+        ("pole_follower_mhz",     parameters.pole_follower / 1e6),
+        ("r_follower_ohm",        parameters.r_follower),
+        ("r_feedback_ohm",        parameters.r_feedback),
         ("follower_ratio",        parameters.follower_ratio),
         ("c_total_ff",            parameters.c_total * 1e15),
         ("zt_dbohm",              model["zt_1meg_dbohm"]),
@@ -297,12 +358,13 @@ def main(argv=None):
     command_bench.add_arguments(parser, top=False)
     args = parser.parse_args(argv)
     try:
+        gain = gain_mode()
         unset = command_bench.missing(args, command_bench.NETLIST)
         if unset:
             raise ModelError(unset)
         if not args.osdi.is_file():
             raise ModelError(f"{args.osdi}: no compiled model, run make model")
-        figures = run_blocks(args.dir, args.header, args.netlist)
+        figures = run_blocks(args.dir, args.header, args.netlist, gain)
         parameters, poles = fit_blocks(args.dir, figures)
         parameters = fit_model_noise(args.dir, parameters, args.header, args.osdi,
                                      args.corner)

@@ -218,6 +218,7 @@ class Parameters:
     zero_amplifier:   float
     pole_higher:      float
     follower_ratio:   float
+    r_follower:       float
     r_feedback:       float
     c_feedback:       float
     c_input:          float
@@ -237,11 +238,22 @@ class Parameters:
 
     @property
     def pole_input(self):
-        return 1 / (2 * math.pi * self.r_feedback * self.c_total)
+        """Low root of the feedback factor, R_F C_T with R_out's share."""
+        side = self.c_input + PHOTODIODE
+        first = self.r_feedback * self.c_total + self.r_follower * side
+        lag = first - follower_lag(self.r_follower, self.r_feedback,
+                                   self.c_feedback, side)
+        return 1 / (2 * math.pi * lag)
 
     @property
     def zero(self):
         return 1 / (2 * math.pi * self.r_feedback * self.c_feedback)
+
+    @property
+    def pole_follower(self):
+        lag = follower_lag(self.r_follower, self.r_feedback, self.c_feedback,
+                           self.c_input + PHOTODIODE)
+        return math.inf if lag == 0 else 1 / (2 * math.pi * lag)
 
     def check(self):
         """Refuses values that cannot describe this loop."""
@@ -259,6 +271,8 @@ class Parameters:
             raise ModelFitError(
                 f"zero swapped: zA {self.zero_amplifier / 1e6:.4g} MHz must lie "
                 f"above pA {self.pole_amplifier / 1e6:.4g} MHz")
+        if self.r_follower <= 0:
+            raise ModelFitError(f"r_follower = {self.r_follower:.4g}, expected over 0")
         if self.loop_gain <= 1:
             raise ModelFitError(f"loop gain {self.loop_gain:.4g}, expected over 1")
         return self
@@ -290,6 +304,54 @@ def alc_range(gm, current, swing=ALC_SWING):
     return math.sqrt(low * high)
 
 
+def follower_lag(r_follower, r_feedback, c_feedback, c_side):
+    """Time constant of the high pole that the followers' output resistance adds.
+
+    From the ideal follower through R_OUT and R_F parallel C_F to an input
+    with C_SIDE to ground, the feedback factor is
+    (1 + s R_F C_F) / (1 + s (R_F C_T + R_OUT C_SIDE) + s^2 R_OUT R_F C_SIDE C_F).
+    The low root is the input pole, the high one R_OUT with C_F in series
+    with C_SIDE, which the loop fit has already lumped into ph.
+    """
+    if min(r_follower, r_feedback, c_feedback, c_side) < 0:
+        raise ModelFitError("follower lag: negative resistance or capacitance")
+    first = r_feedback * (c_feedback + c_side) + r_follower * c_side
+    second = r_follower * r_feedback * c_side * c_feedback
+    if second == 0:
+        return 0.0
+    discriminant = first ** 2 - 4 * second
+    if discriminant < 0:
+        raise ModelFitError("follower lag: the input pole and the follower's "
+                            "pole form a pair")
+    return 2 * second / (first + math.sqrt(discriminant))
+
+
+def higher_lag(loop_poles, zeros, follower):
+    """Time constant of the model's ph from the loop fit's lumped lag.
+
+    The fit's lag leaves out the lead of its own z and zA, while the model
+    carries the block benches' ZEROS (Hz) and the followers' pole of time
+    constant FOLLOWER. The lag moves by the difference, so that the model's
+    loop keeps the fit's first-order delay. In low gain z comes near zA, and
+    the fit splits their lead between them freely but keeps its sum.
+    """
+    def tau(hz):
+        return 1 / (2 * math.pi * hz)
+    try:
+        fitted = [loop_poles[name] for name in ("pole_higher_hz", "zero_hz",
+                                                "zero_amplifier_hz")]
+    except KeyError as error:
+        raise ModelFitError(f"loop fit: no {error.args[0]}") from None
+    if min(*fitted, *zeros) <= 0:
+        raise ModelFitError("loop fit: a pole or zero at zero or negative frequency")
+    lag = (tau(fitted[0]) - tau(fitted[1]) - tau(fitted[2])
+           + sum(tau(zero) for zero in zeros) - follower)
+    if lag <= 0:
+        raise ModelFitError("loop fit: the followers' output pole and the block "
+                            "benches' zeros leave no lag for ph")
+    return lag
+
+
 def derive(figures, stage, loop_poles, noise):
     """Model parameters from the block benches' figures.
 
@@ -306,20 +368,33 @@ def derive(figures, stage, loop_poles, noise):
 
     a1 = 10 ** (get("stage1", "a1_db") / 20)
     a2 = 10 ** (get("ftd", "a2_db") / 20)
+    open_gain = get("followers", "afb_open")
+    r_follower = get("followers", "fb_output_ohm")
+    r_feedback = get("fbnet", "rf_ohm")
     c_feedback = get("fbnet", "cf_ff") * 1e-15
+    c_input = get("input", "cin_ff") * 1e-15 - c_feedback
     gm = get("alcgm", "gm_us") * 1e-6
     flat, rise, flicker, loop = noise
-    # The inputs draw nothing at DC, so T0 takes the feedback followers'
-    # open-circuit gain; the outputs follow the feedback swing into R_F
+    # The inputs draw nothing at DC, so T0 and the outputs take the feedback
+    # followers' open-circuit gain, whose source drives R_F through R_out
+    if open_gain <= 0:
+        raise ModelFitError(f"followers: open gain {open_gain:.4g}, expected positive")
+    if r_feedback <= 0 or c_feedback <= 0:
+        raise ModelFitError(f"fbnet: R_F {r_feedback:.4g} ohm and C_F "
+                            f"{c_feedback * 1e15:.4g} fF, expected positive")
+    network_zero = 1 / (2 * math.pi * r_feedback * c_feedback)
+    lag = higher_lag(loop_poles, (stage["zero_hz"], network_zero),
+                     follower_lag(r_follower, r_feedback, c_feedback, c_input + PHOTODIODE))
     parameters = Parameters(
-        loop_gain        = a1 * a2 * get("followers", "afb_open"),
+        loop_gain        = a1 * a2 * open_gain,
         pole_amplifier   = get("stage1", "pole_mhz") * 1e6,
         zero_amplifier   = stage["zero_hz"],
-        pole_higher      = loop_poles["pole_higher_hz"],
-        follower_ratio   = get("followers", "follower_ratio"),
-        r_feedback       = get("fbnet", "rf_ohm"),
+        pole_higher      = 1 / (2 * math.pi * lag),
+        follower_ratio   = get("followers", "aout") / open_gain,
+        r_follower       = r_follower,
+        r_feedback       = r_feedback,
         c_feedback       = c_feedback,
-        c_input          = get("input", "cin_ff") * 1e-15 - c_feedback,
+        c_input          = c_input,
         integrator_unity = get("integrator", "unity_khz") * 1e3,
         integrator_gain  = 10 ** (get("integrator", "gain_1hz_db") / 20),
         alc_gm           = gm,
