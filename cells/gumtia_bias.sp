@@ -97,7 +97,11 @@ xrinput       margin       vicm      vss              sky130_fd_pr__res_high_po 
 xchainsink1   vicm         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
 xchainsink2   vicm         nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
 * Second replica at 5 uA/um for the ALC reference, 0.1 V below it at 10 uA
-xreferencediode reference  reference vdd          vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58  ps=4.58
+xreferencediode reference  reference refsupply    vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15       ad=0.58   as=0.58   pd=4.58  ps=4.58
+* Opens the reference branch in power-down, where the integrator's reset ties
+* vref through 250 kohm to the held outputs. 4 um drops 3 mV at 10 uA, and
+* L = 0.18 um keeps its leakage to nanoamperes at ff_hot.
+xpdreference  refsupply    pd        vdd          vdd sky130_fd_pr__pfet_01v8     w=4    l=0.18       ad=1.16   as=1.16   pd=8.58  ps=8.58
 xrreference   reference    vref      vss              sky130_fd_pr__res_high_po   w=1.41 l=42.4
 xreferencesink vref        nmos_gate vss          vss sky130_fd_pr__nfet_01v8     w=8.1  l=4          ad=2.349  as=2.349  pd=16.78 ps=16.78
 
@@ -145,8 +149,7 @@ xpdvbp        vbp          pdb       vdd          vdd sky130_fd_pr__pfet_01v8   
 xpdvbn        vbn          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
 xpdvbc        vbc          pd        vss          vss sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29   as=0.29   pd=2.58  ps=2.58
 * The floor clamp gate cannot drift up and pull vicm down while its mirror is
-* off. vref is left to rise, since a pull-down there would draw 0.1 mA
-* through its replica and 10 kohm.
+* off.
 xpdclamp      clampout     pd        vss          vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
