@@ -162,19 +162,13 @@ xccommon      vcm1         vdd                        sky130_fd_pr__cap_mim_m3_1
 xcinput       vicm         vdd                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 * Bypass vref to vss. At power-up its replica then charges it through
 * 10 kohm. A cap to vdd would start it at vdd and leave the 10 uA sink to slew
-* it down. 21.6 pF on about 20 kohm (10 kohm and the replica's 1/gm) puts the
-* vref noise pole near 370 kHz.
+* it down. 7.2 pF on about 20 kohm (10 kohm and the replica's 1/gm) puts the
+* vref noise pole near 1.1 MHz, where the sink gate filter already takes the
+* pair's noise, and lets vref settle within a microsecond of a release from
+* power-down, where it starts from vss. 21.6 pF left 4.5 us at ss_cold.
 xcreference1  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 xcreference2  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 xcreference3  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 xcreference4  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference5  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference6  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference7  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference8  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference9  vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference10 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference11 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcreference12 vref         vss                        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 .ends gumtia_bias
