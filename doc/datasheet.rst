@@ -51,9 +51,17 @@ inp     input      photodiode current input, DC level set inside near 0.64 V
 inn     input      complementary photodiode current input
 outp    output     output, rises with current into inp
 outn    output     complementary output
+pd      input      power-down, CMOS level from vss to vdd, weak pull-down inside:
+                   low runs the receiver, high powers it down
+lg      input      gain, CMOS level from vss to vdd, weak pull-down inside: low
+                   selects the normal gain, high the low gain
 vdd     supply     1.62 to 1.98 V
 vss     supply     ground, also the substrate of every device
 ======  =========  ============================================================
+
+An open pd or lg pin is pulled to vss, which leaves the receiver on and in
+normal gain. A pin driven high draws 3 to 5 uA (pd) or 2 to 4 uA (lg) from
+its driver through the pull-down.
 
 3 Operating conditions
 ======================
