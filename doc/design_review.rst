@@ -156,3 +156,76 @@ DR27  minor      integrator bench inputs at       bench reads the whole         
                  VDD - 1.0 V, not the outputs'    receiver's outputs at each       ``input_v``                     0.95 V (ff_hot); 76.6 deg
                  level                            corner                                                           worst (ff_hot)
 ====  =========  ===============================  ===============================  ==============================  ===============================
+
+5 Findings of the review of the modes plan
+==========================================
+
+The plan for the power-down and low-gain modes was reviewed before they
+were built, from the plan, the netlists and the datasheet's levels. The
+table gives each finding, the fix and the run that covers it, with its
+result from the final runs named in ``doc/design_notes.rst`` (core extracted,
+the other blocks from their schematics).
+
+====  =========  ===============================  ===============================  ==============================  ===============================
+ID    Severity   Failing case                     Fix                              Covered by                      Result
+====  =========  ===============================  ===============================  ==============================  ===============================
+DR28  serious    pd on the mirror gates alone     pd takes the core gates to       ``standby`` at every corner,    0.014 uA at tt, 4.0 uA at most
+                 leaves the beta multiplier on,   their off rails and holds the    ``standbybudget`` by block      (ff_hot); bias 0.3 uA and fT
+                 and the fT doubler's common-     start node low; pd-gated tail                                    doubler 0.01 uA at most
+                 mode amplifier drags o2 down:    switch and hold-off in the fT
+                 about 1.9 mA in standby          doubler, pd-gated drain
+                                                  switches in both follower pairs
+DR29  serious    photocurrent with nowhere to     fb pull-downs for 175 uA, so     ``standby``, ``release`` and    inputs at most 0.10 V and fb
+                 go in power-down drives the      the inputs sit at I R_F above    ``pdlink`` with the             0.05 V with 175 uA on inp; 0
+                 inputs to the photodiode's       vss; the bench photodiode has    photodiode's junctions and      bit errors after release
+                 clamp                            its junctions to its cathode     current flowing through pd
+DR30  serious    low-gain switches, off, take     three branches a side of R_F's   ``make modecost`` at sixteen    1.0 to 1.7 deg on the
+                 the normal loop under 50 deg     units between small lvt          points, ``loop`` at every       schematics; worst normal margin
+                                                  switches, 18 and 30 fF a side;   corner, the switches' on-       54.2 deg at sixteen points,
+                                                  sinks switched in the drain      resistance from ``fbnet``       core extracted
+DR31  serious    R_F/4 lowers Zt by 8 dB, not 12  low-gain window 54 to 58 dBohm,  ``lowgain_transimpedance``,     54.20 to 57.43 dBohm, noise
+                                                  50 uA pp eye, 125 uA ambient,    ``lowgain_noise``, follower     190.4 nA at most; follower 139
+                                                  300 nA noise                     output resistance from the      to 199 ohm
+                                                                                   model's followers bench
+DR32  serious    the ambient loop's state over    release row as the locked step   ``release_offset`` at 0 and     release 1.67 mV at most;
+                 a pd release and an lg toggle    row; toggle row in both          50 uA, pulses of 2 us and       toggles 0.31 mV, 0 bit errors
+                                                  directions; leaving low gain     1 ms; ``toggle_offset`` and
+                                                  with more ambient than the       ``toggle_function``
+                                                  normal range is outside the
+                                                  conditions
+====  =========  ===============================  ===============================  ==============================  ===============================
+
+6 Findings of the review of the re-centred receiver
+===================================================
+
+The receiver re-centred over its sixteen-point range was read again as
+netlists, benches, notes and waveforms. The table gives each finding, the
+fix and the run that covers it, with its result from the final runs.
+
+====  =========  ===============================  ===============================  ==============================  ===============================
+ID    Severity   Failing case                     Fix                              Covered by                      Result
+====  =========  ===============================  ===============================  ==============================  ===============================
+DR33  serious    the sixteen-point claims stood   the crossings and both margin    ``make crossings``, ``make      tables in notes 7.2 and 7.4;
+                 on tables missing from the       tables printed from named runs;  margins``, ``make mismatch``    step 1.59 and 1.61 mV at the
+                 notes; the lowest-input point    the step run with ten samples                                    two lowest-input crossings
+                 unnamed                          at the two lowest-input
+                                                  crossings
+DR34  serious    the ambient sinks could not      lg-switched sink units, 2.57     ``lowgain_ambient_offset``,     1.99 mV at most of ten samples
+                 take 125 uA: 45.8 mV at          times the capacity, each with    ten samples at the five         a corner; 1.59 mV at the
+                 ss_cold                          its own degeneration, switched   corners, and in ``make          lowest-input crossing
+                                                  in the drain                     mismatch`` at the lowest-input
+                                                                                   crossing
+DR35  serious    start-up set by the ambient      vint held at vref through a      ``startup_fast`` and            0.30 to 1.08 us at the corners,
+                 loop, 8.31 us at ss_cold         reset of the integrator while    ``startup_pd_held``, ``make     0.8 us at most at the
+                                                  the bias comes up and while pd   mismatch`` with ten samples at  crossings; held ramp 1.25 us
+                                                  is high                          ss_cold, ``release``
+DR36  serious    the floor clamp loop had no      loop-broken floor bench with     ``floor_phase_margin`` at       78.9 deg at least at the
+                 stability row, and pd left its   the clamp held engaged, and a    every corner and crossing, the  corners, 78.7 deg at the
+                 gate floating                    supply ramp; pd pull-down on     clamp gate in ``standby``       crossings; clamp gate at vss in
+                                                  the clamp gate                                                   pd
+DR37  serious    the output common mode was not   output level printed by          ``power.out_cm_v`` at every     0.401 to 0.956 V at the
+                 held for what follows            ``power`` at every corner and    corner and crossing, the        corners, 0.356 to 1.044 V over
+                                                  crossing, a datasheet row, and   datasheet's tables              sixteen points; 3.91 to 10.95
+                                                  the power range over the                                         mW
+                                                  sixteen points
+====  =========  ===============================  ===============================  ==============================  ===============================

@@ -40,7 +40,8 @@ DIODES     = "diode-connected, gate on drain"
 # on in triode or off in either mode, and the low-gain sinks behind their
 # open drain switches.
 MODES      = {"bias":   ["xpdweak1", "xpdweak2", "xpdinvp", "xpdinvn", "xpdcorep",
-                         "xpdcoren", "xpdstart", "xpdvbp", "xpdvbn", "xpdvbc", "xpdclamp"],
+                         "xpdcoren", "xpdstart", "xpdvbp", "xpdvbn", "xpdvbc", "xpdclamp",
+                         "xpdreference"],
               "ftd":    ["xicm.xsw", "xicm.xoff"],
               "fbbuf":  ["xsw", "xpdp", "xpdn"],
               "outbuf": ["xsw", "xpdp", "xpdn"],

@@ -24,8 +24,8 @@ FIGURES   = {"loop": ["pm_deg"], "ac": ["bw_mhz", "zt_1meg_dbohm", "peaking_db"]
 MODE_DEVICES = {
     "gumtia_bias":   {"remove": ["xpdweak1", "xpdweak2", "xpdinvp", "xpdinvn", "xpdcorep",
                                  "xpdcoren", "xpdstart", "xpdvbp", "xpdvbn", "xpdvbc",
-                                 "xpdclamp"],
-                      "merge":  {"pd": "vss"}},
+                                 "xpdclamp", "xpdreference"],
+                      "merge":  {"pd": "vss", "refsupply": "vdd"}},
     "gumtia_ftd":    {"remove": ["xsw", "xoff"],
                       "merge":  {"feed": "vdd"}},
     "gumtia_fbbuf":  {"remove": ["xsw", "xpdp", "xpdn"],
@@ -38,6 +38,8 @@ MODE_DEVICES = {
                                  *[f"xr{side}{unit}" for side in "pn" for unit in range(5, 17)]]},
     "gumtia_alcgm":  {"remove": ["xoffp", "xoffn", "xswp", "xswn", "xsxp", "xsxn",
                                  "xrsxp", "xrsxn", "xlgpull1", "xlgpull2"]},
+    "gumtia_integ":  {"remove": ["xhold"],
+                      "merge":  {"pd": "vss"}},
 }
 MODE_NETS = {"pd", "lg"}
 KIT       = "sky130_fd_pr__"

@@ -7,7 +7,10 @@ transimpedance and 355 MHz of bandwidth at typical conditions (267 MHz at the
 slow hot corner), and cancels up to 50 uA of ambient light. It uses only
 1.8 V devices, res_high_po resistors and cap_mim_m3_1 capacitors, runs from
 1.62 to 1.98 V and from -40 to 105 C, draws 6.18 mW at typical conditions,
-and has no logic, clock or trim.
+and has no logic, clock or trim. Two host pins select its modes: pd powers it
+down to 0.014 uA at typical conditions while the photodiode keeps driving
+current, and lg selects a low gain of 56 dBohm with an ambient range of
+125 uA for optical isolators and short fibres.
 
 A PMOS-input folded-cascode first stage sets the dominant pole, with a lead
 resistor on each plate of its capacitor. An fT-doubler second stage with
@@ -49,25 +52,52 @@ bit-error estimate, and the curves.
 
 | row | limit | worst | at | tt | source |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz | 62 to 66 dBohm | 62.41 / 65.42 dBohm | ff_cold / ss_hot | 64.00 dBohm | extracted core, `signoff run` |
-| -3 dB bandwidth | at least 200 MHz (stretch 300) | 266.5 MHz | ss_hot | 355.3 MHz | extracted core, `signoff run` |
-| peaking | at most 3 dB | 0.19 dB | tt | 0.19 dB | extracted core, `signoff run` |
-| main loop phase margin | at least 50 deg | 64.3 deg | ff_cold | 64.7 deg | extracted core, `signoff run` |
-| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 89.0 nA | ff_hot | 74.2 nA | extracted core, `signoff run` |
-| eye opening, 400 Mb/s PRBS7 | at least 60 % | 93.9 % | ss_cold | 94.3 % | extracted core, `signoff run` |
-| offset 20 us after a 50 uA step into either input, sign-off row, 10 mismatch samples | at most 15 mV | 1.75 mV | ss_cold | 1.46 mV | extracted core, `signoff run` |
-| offset as above, 100 mismatch samples, worst and mean plus 3 sigma | at most 15 mV | 3.06 / 3.03 mV | ss_cold | 2.59 / 2.59 mV | extracted core, `make mismatch` |
-| ALC loop phase margin | at least 50 deg | 71.2 deg | ff_cold | 72.1 deg | extracted core, `signoff run` |
+| transimpedance at 1 MHz | 62 to 66 dBohm | 62.40 / 65.42 dBohm | ff_cold / ss_hot | 64.00 dBohm | extracted core, `signoff run` |
+| -3 dB bandwidth | at least 200 MHz (stretch 300) | 266.8 MHz | ss_hot | 355.4 MHz | extracted core, `signoff run` |
+| peaking | at most 3 dB | 0.33 dB | ff_cold | 0.32 dB | extracted core, `signoff run` |
+| main loop phase margin | at least 50 deg | 62.4 deg | ff_cold | 62.8 deg | extracted core, `signoff run` |
+| input noise, 1 to 200 MHz | at most 120 nA (stretch 90) | 89.3 nA | ff_hot | 74.4 nA | extracted core, `signoff run` |
+| eye opening, 400 Mb/s PRBS7 | at least 60 % | 92.9 % | ss_cold | 93.2 % | extracted core, `signoff run` |
+| offset 20 us after a 50 uA step into either input, sign-off row, 10 mismatch samples | at most 15 mV | 1.96 mV | ss_cold | 1.64 mV | extracted core, `signoff run` |
+| offset as above, 100 mismatch samples, worst and mean plus 3 sigma | at most 15 mV | 3.48 / 3.42 mV | ss_cold | 2.84 / 2.86 mV | extracted core, `make mismatch` |
+| ALC loop phase margin | at least 50 deg | 70.5 deg | ff_cold | 71.5 deg | extracted core, `signoff run` |
 | o1 common-mode loop phase margin | at least 50 deg | 69.7 deg | ff_cold | 74.5 deg | extracted core, `signoff run` |
-| input common-mode loop phase margin | at least 50 deg | 82.4 deg | ss_cold | 86.9 deg | extracted core, `signoff run` |
-| integrator phase margin | at least 50 deg | 76.6 deg | ff_hot | 80.7 deg | integrator schematic on the receiver with the core extracted, `signoff run` |
+| input common-mode loop phase margin | at least 50 deg | 82.0 deg | ss_cold | 86.7 deg | extracted core, `signoff run` |
+| integrator phase margin | at least 50 deg | 76.7 deg | ff_hot | 80.8 deg | integrator schematic on the receiver with the core extracted, `signoff run` |
 | power at typical, nominal | at most 7 mW | | | 6.18 mW | extracted core, `signoff run` |
-| power at typical, 30 mismatch samples, worst and mean plus 3 sigma | at most 7 mW | | | 6.74 / 6.90 mW | extracted core, `make mismatch` |
-| start-up settling, 1 us and 100 us ramps | at most 10 us | 8.31 us | ss_cold, 1 us | 5.81 us | extracted core, `signoff run` |
+| power at typical, 30 mismatch samples, worst and mean plus 3 sigma | at most 7 mW | | | 6.66 / 6.83 mW | extracted core, `make mismatch` |
+| start-up settling, 1 us and 100 us ramps | at most 10 us | 1.08 us | ss_hot, 1 us | 0.48 us | extracted core, `signoff run` |
 | recovery from a forced dead state | at most 10 us (own row) | 0.31 us | ss_cold | 0.19 us | extracted core, `signoff run` |
 | link bit errors, power-up with 20 uA ambient | 0 | 0 | every corner | 0 | extracted core, `signoff run` |
-| model -3 dB bandwidth | at least 200 MHz | 266.5 MHz | ss_hot | 354.5 MHz | model, parameters from the extracted core's block benches, `signoff run` |
-| model bandwidth against the transistors' | at most 10 % | 1.15 % | ss_cold | 0.24 % | model and extracted core, `signoff run` |
+| model -3 dB bandwidth | at least 200 MHz | 266.7 MHz | ss_hot | 354.3 MHz | model, parameters from the extracted core's block benches, `signoff run` |
+| model bandwidth against the transistors' | at most 10 % | 0.83 % | ss_cold | 0.33 % | model and extracted core, `signoff run` |
+
+The receiver's own rows, in `signoff/gumtia.toml` and not in the locked
+file, cover the modes and the review's repairs. The table gives them from the
+same run, with the core extracted.
+
+| row | limit | worst | at | tt |
+|---|---|---|---|---|
+| floor clamp loop phase margin, clamp held engaged | at least 50 deg | 78.9 deg | ff_hot | 89.3 deg |
+| start-up settling, 1 us ramp, vint held at vref | at most 5 us | 1.08 us | ss_hot | 0.48 us |
+| start-up after pd held high through a 1 us ramp | at most 5 us | 1.25 us | ss_hot | 0.88 us |
+| output common mode at rest | 0.30 to 1.10 V | 0.401 / 0.956 V | ss_cold / ff_hot | 0.748 V |
+| standby current, pd high, 175 uA into inp | at most 20 uA, 2 uA at tt | 4.00 uA | ff_hot | 0.014 uA |
+| standby current of the bias and of the fT doubler | at most 2 uA each | @SB@ | | |
+| offset 20 us after pd falls, 0 and 50 uA ambient, 2 us and 1 ms | at most 15 mV | 1.67 mV | tt | 1.67 mV |
+| bit errors after a power-down in a PRBS7 pattern | 0 | 0 | every corner | 0 |
+| low gain: transimpedance at 1 MHz | 54 to 58 dBohm | 54.20 / 57.43 dBohm | ff_cold / ss_hot | 55.91 dBohm |
+| low gain: -3 dB bandwidth | at least 200 MHz | 392.7 MHz | ss_hot | 530.3 MHz |
+| low gain: peaking | at most 3 dB | 0.86 dB | ss_cold | 0.47 dB |
+| low gain: main loop phase margin | at least 50 deg | 56.4 deg | ss_cold | 60.5 deg |
+| low gain: ALC, o1 and input common-mode loop margins | at least 50 deg | 71.0 / 69.7 / 80.7 deg | ff_cold / ff_cold / ss_cold | 71.7 / 74.5 / 85.9 deg |
+| low gain: eye opening, 50 uA pp | at least 60 % | 92.6 % | ss_cold | 97.0 % |
+| low gain: offset after a 125 uA step, 10 mismatch samples | at most 15 mV | 1.99 mV | ss_cold | 1.64 mV |
+| low gain: input noise, 1 to 200 MHz | at most 300 nA | 190.4 nA | ff_hot | 158.9 nA |
+| low gain: power at typical | at most 7 mW | | | 6.38 mW |
+| low gain: model bandwidth against the transistors' | at most 10 % | 4.66 % | ss_cold | 1.50 % |
+| offset 20 us after an lg edge, 50 uA ambient, both ways | at most 15 mV | 0.31 mV | ff_cold | 0.16 mV |
+| bit errors through an lg edge in a PRBS7 pattern | 0 | 0 | every corner | 0 |
 
 Each drawn cell also has its own configuration with one row on the cell
 alone, on its real next stage. The table gives them, from `signoff run` of
@@ -77,7 +107,7 @@ each.
 |---|---|---|---|
 | gumtia_stage1 | 100.0 x 83.8 um, 8377 um2 | GBW 165 to 310 MHz | 211.2 MHz at ss_cold to 299.4 MHz at ff_hot, extracted |
 | gumtia_ftd | 49.5 x 24.2 um, 1196 um2 | o2 pole at least 4.5 GHz | 4.18 GHz at ss_cold, extracted (pending, tool row) |
-| gumtia_fbnet | 33.0 x 63.6 um, 2098 um2 | phantom zero 400 to 1000 MHz | 465 MHz at ss_hot to 867 MHz at ff_cold, extracted |
+| gumtia_fbnet | 153.8 x 75.5 um, 11,618 um2 | phantom zero 400 to 1000 MHz | 465 MHz at ss_hot to 866 MHz at ff_cold, extracted |
 
 The receiver's sign-off ends SIGNOFF PASS, as do those of gumtia_stage1 and
 gumtia_fbnet. That of gumtia_ftd ends SIGNOFF OPEN on its o2 pole row, a
@@ -85,22 +115,29 @@ gumtia_fbnet. That of gumtia_ftd ends SIGNOFF OPEN on its o2 pole row, a
 whole o2 diffusion, and with their drains set to their own strips the row
 reads 4.72 GHz.
 
-The core covers 11,671 um2 and is drawn in `doc/core_layout.png`, made by
+The core covers 21,191 um2, most of it the feedback network with its
+low-gain branches, and is drawn in `doc/core_layout.png`, made by
 `make picture` from the built GDS. The stretch noise row is met at every
-corner (89.0 nA at ff_hot); the stretch bandwidth row is missed (266.5 MHz
+corner (89.3 nA at ff_hot); the stretch bandwidth row is missed (266.8 MHz
 at ss_hot) and gates nothing. `make crossings` runs every row at the twelve
 other combinations of ss and ff devices, 1.62 and 1.98 V, -40 and 105 C, and
-low and high passives, and every binding row is met at all sixteen points
-(bandwidth 205 MHz at least, noise 97.9 nA at most, main-loop margin
-56.4 degrees at least). The design notes (`doc/design_notes.rst`) hold the
-crossings, the o2 drop and fT-doubler current at every point, the noise
-budget and power table by block, the mismatch runs, the saturation margins
-and the wire-load sweep, and `doc/design_review.rst` the review findings with
-their runs.
+low and high passives, with the mode devices present, and every binding row
+is met at all sixteen points (bandwidth 204 MHz at least, noise 99.2 nA at
+most, main-loop margin 54.2 degrees at least). Two of the receiver's own rows
+miss at crossings and stand in `signoff/pending` with their figures: the
+low-gain margin at the two slow, cold, low-passive points (47.9 and
+48.6 degrees) and the release after a held ramp at ff, 1.98 V, 105 C, high
+passives (6.96 us). The mode devices cost 1.0 to 1.7 degrees of the normal
+main loop's margin (`make modecost`). The design notes
+(`doc/design_notes.rst`) hold the crossings, the o2 drop and fT-doubler
+current at every point, the noise budget and power table by block, the
+mismatch runs, the saturation margins, the wire-load sweep and the modes, and
+`doc/design_review.rst` the review findings with their runs.
 
 The curves of the datasheet (transimpedance at the five corners, noise
 density, eye, ambient step and start-up) are drawn in `doc/` by `make plots`
-through `signoff sim` with the core extracted, and the model's eyes by
+through `signoff sim` with the core extracted, the supply rejection and
+overload curves by `make psrr` and `make overload`, and the model's eyes by
 `make eyes`.
 
 `make eyes` runs the behavioural model (`model/gumtia.va`, compiled by
@@ -140,10 +177,13 @@ the drawn core builds the layout first, and the model where a bench runs it.
 | `make picture` | `doc/core_layout.png` from the built GDS, through KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossings` | every row at the five corners and the twelve crossings, `crossings/gumtia_crossings.toml` |
 | `make margins` | the smallest Vds - Vdsat of each block at every corner and crossing, and that of the diode-connected devices in a table of their own |
-| `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold, and the power bench with 30 at tt |
+| `make mismatch` | the step bench both ways with 100 mismatch samples at tt and ss_cold, and the power bench with 30 at tt; ten samples of the step at the two lowest-input crossings, of the 125 uA low-gain step at ss_cold and the lowest-input crossing, and of the 1 us start-up at ss_cold |
 | `make noisebudget CORNER=ff_hot` | the input-referred noise of each block and of the largest devices at one corner, from a per-device `.noise` summary |
 | `make powerbudget CORNER=tt` | the supply current and power of each block at one corner, from the power bench's transient, the drawn cells extracted (`SCHEMATIC=1` for the schematics) |
 | `make wiresweep` | the main loop's margin with 15 fF more on one route at a time |
+| `make modecost` | the main loop's margin, bandwidth and Zt with and without the mode devices at every corner and crossing, on the schematics |
+| `make psrr` | the differential output per volt of supply ripple, 100 kHz to 1 GHz, under ten mismatch samples at tt and ss_cold in both gains, its table and `doc/psrr.png` |
+| `make overload` | the eye opening against input amplitude, 10 to 400 uA pp per input, in both gains at tt, ss_cold and ff_hot, its table and `doc/overload.png` |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
 `.ci/run` took 281 s of wall time on 8 cores in a clean clone with an empty
