@@ -249,7 +249,7 @@ Bit errors after release                  0          0          0          bits 
 ========================================  =========  =========  =========  ======  ==================================
 
 The standby current is leakage, most of it in the first stage's tail at
-ff_hot. The bias cell draws at most 0.3 uA and the fT doubler at most 0.01 uA
+ff_hot. The bias cell draws at most 0.08 uA and the fT doubler at most 0.007 uA
 there (``standbybudget``). With 50 uA of ambient the ambient-light loop
 starts from its resting point at vref and takes the ambient again after
 release, which sets the time to 5 mV. The power-down link bench powers the

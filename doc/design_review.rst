@@ -170,7 +170,7 @@ the other blocks from their schematics).
 ID    Severity   Failing case                     Fix                              Covered by                      Result
 ====  =========  ===============================  ===============================  ==============================  ===============================
 DR28  serious    pd on the mirror gates alone     pd takes the core gates to       ``standby`` at every corner,    0.014 uA at tt, 4.0 uA at most
-                 leaves the beta multiplier on,   their off rails and holds the    ``standbybudget`` by block      (ff_hot); bias 0.3 uA and fT
+                 leaves the beta multiplier on,   their off rails and holds the    ``standbybudget`` by block      (ff_hot); bias 0.08 uA and fT
                  and the fT doubler's common-     start node low; pd-gated tail                                    doubler 0.01 uA at most
                  mode amplifier drags o2 down:    switch and hold-off in the fT
                  about 1.9 mA in standby          doubler, pd-gated drain

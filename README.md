@@ -83,7 +83,7 @@ same run, with the core extracted.
 | start-up after pd held high through a 1 us ramp | at most 5 us | 1.25 us | ss_hot | 0.88 us |
 | output common mode at rest | 0.30 to 1.10 V | 0.401 / 0.956 V | ss_cold / ff_hot | 0.748 V |
 | standby current, pd high, 175 uA into inp | at most 20 uA, 2 uA at tt | 4.00 uA | ff_hot | 0.014 uA |
-| standby current of the bias and of the fT doubler | at most 2 uA each | @SB@ | | |
+| standby current of the bias and of the fT doubler | at most 2 uA each | 0.078 / 0.0066 uA | ff_hot | 0.0013 / 0.0003 uA |
 | offset 20 us after pd falls, 0 and 50 uA ambient, 2 us and 1 ms | at most 15 mV | 1.67 mV | tt | 1.67 mV |
 | bit errors after a power-down in a PRBS7 pattern | 0 | 0 | every corner | 0 |
 | low gain: transimpedance at 1 MHz | 54 to 58 dBohm | 54.20 / 57.43 dBohm | ff_cold / ss_hot | 55.91 dBohm |
