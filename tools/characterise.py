@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.noisebudget import rst_table  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures, read_waveform  # noqa: E402
 
 PSRR_FILE   = "psrr.txt"
@@ -22,15 +23,6 @@ OVERLOAD_RUN = re.compile(r"^(?P<corner>[a-z0-9_]+?)_amplitude_(?P<amplitude>[0-
 
 class CharacteriseError(Exception):
     pass
-
-
-def rst_table(header, rows):
-    cells = [header] + rows
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(c.ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join([*lines, rule])
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +85,7 @@ def psrr_table(groups):
             points = np.interp(np.log10(PSRR_POINTS), np.log10(frequency), decibels(curve))
             rows.append([corner, gain, name] + [f"{value:.1f}" for value in points]
                         + [f"{decibels(curve.max()):.1f}"])
-    return rst_table(header, rows)
+    return "\n".join(rst_table([header] + rows))
 
 
 def psrr_plot(groups, out):
@@ -150,7 +142,7 @@ def overload_table(curves):
     amplitudes = sorted(curves[keys[0]])
     rows = [[f"{amplitude:g}"] + [f"{curves[key][amplitude]:.1f}" for key in keys]
             for amplitude in amplitudes]
-    return rst_table(header, rows)
+    return "\n".join(rst_table([header] + rows))
 
 
 def overload_plot(curves, out):

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.noisebudget import rst_table  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -171,12 +172,8 @@ def table(with_modes, without_modes, corners):
                      f"{b['zt_1meg_dbohm']:.2f}"])
     costs = [without_modes[c]["pm_deg"] - with_modes[c]["pm_deg"] for c in corners]
     worst = max(range(len(corners)), key=lambda i: costs[i])
-    cells = [header] + rows
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(c.ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    lines += [rule, "", f"largest cost {costs[worst]:.2f} deg at {corners[worst]}"]
+    lines = [*rst_table([header] + rows), "",
+             f"largest cost {costs[worst]:.2f} deg at {corners[worst]}"]
     return "\n".join(lines)
 
 

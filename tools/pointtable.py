@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.noisebudget import rst_table  # noqa: E402
 from tools.spice_output import SpiceOutputError, read_figures  # noqa: E402
 
 SENSES = ("min", "max")
@@ -85,12 +86,7 @@ def table(run, points, columns, digits=2):
                 value = figure_value(run, bench, figure, point)
             line.append(f"{value:.{digits}f}")
         body.append(line)
-    cells = [header] + body
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(c.ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in body]
-    return "\n".join([*text, rule])
+    return "\n".join(rst_table([header] + body))
 
 
 def main(argv=None):
