@@ -186,12 +186,10 @@ the drawn core builds the layout first, and the model where a bench runs it.
 | `make overload` | the eye opening against input amplitude, 10 to 400 uA pp per input, in both gains at tt, ss_cold and ff_hot, its table and `doc/overload.png` |
 | `make signoff` | `signoff run signoff/gumtia.toml` |
 
-`.ci/run` took 281 s of wall time on 8 cores in a clean clone with an empty
-HOME: the tests about 59 s, the layout and the model a second each, the
-receiver's sign-off about 205 s (190 s for its rows, most of it the link
-bench's 60 us power-up transient and the ten mismatch samples of the step
-bench at each corner, and 15 s for the two planted faults) and the three
-drawn cells' sign-offs about 6 s each. `make plots` and `make eyes`
+`.ci/run` took 803 s of wall time on 8 cores in a clean clone with an empty
+HOME, most of it the receiver's sign-off: the link, power-down link and
+gain-toggle link transients, the eyes in both gains and the ten mismatch
+samples of the step bench in both gains at each corner. `make plots` and `make eyes`
 need matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 
 ## Contents
