@@ -131,7 +131,7 @@ xcfloor       clampout     vss                        sky130_fd_pr__cap_mim_m3_1
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* Weak pull-down, 3 to 5 uA from a driven pin, so that an open pin leaves
+* Weak pull-down, 1.8 to 7.0 uA from a driven pin, so that an open pin leaves
 * the receiver on. Two of 8 um in series, since the kit's nfet_01v8 of
 * L = 20 um stops ss_cold with a negative Pclm.
 xpdweak1      pd           vdd       pdweak       vss sky130_fd_pr__nfet_01v8     w=0.42 l=8          ad=0.1218 as=0.1218 pd=1.42  ps=1.42

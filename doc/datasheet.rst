@@ -65,8 +65,9 @@ vss     supply     ground, also the substrate of every device
 ======  =========  ============================================================
 
 An open pd or lg pin is pulled to vss, which leaves the receiver on and in
-normal gain. A pin driven high draws 3 to 5 uA (pd) or 2 to 4 uA (lg) from
-its driver through the pull-down.
+normal gain. A pin driven high draws 1.8 to 7.0 uA (pd, section 5.1) from
+its driver through the pull-down, and lg, whose pull-down is twice as long,
+about half as much at the same corner.
 
 3 Operating conditions
 ======================
